@@ -1,0 +1,53 @@
+* firmdac residue at 10 MS/s
+* Operating point: a transient from power-up. en rises at 30 ns with the clock
+* running, the sequencer wakes the stage, and only conversions after ready are judged.
+
+.include stage/mdac_stage.spice
+.include stage/next_stage_load.spice
+.include build/cells/ota_core.spice
+.include benches/sources.spice
+
+* enable
+ven en_src 0 pwl(0 0 30n 0 {30n+tedge} {vdd})
+ren en_src en 50
+
+* input: one level a conversion, changed as sampling starts
+* Full-scale steps both ways come first after ready, then the mid-code levels.
+.param t0={tdelay+8*tper}
+vin vin_src 0 pwl(0 0 {t0} 0
++ {t0+tedge} 0.5 {t0+tper} 0.5 {t0+tper+tedge} -0.5 {t0+2*tper} -0.5
++ {t0+2*tper+tedge} 0.5 {t0+3*tper} 0.5 {t0+3*tper+tedge} -0.3125
++ {t0+4*tper} -0.3125 {t0+4*tper+tedge} 0.3125 {t0+5*tper} 0.3125
++ {t0+5*tper+tedge} -0.5 {t0+6*tper} -0.5 {t0+6*tper+tedge} 0
++ {t0+7*tper} 0 {t0+7*tper+tedge} 0.3125 {t0+8*tper} 0.3125 {t0+8*tper+tedge} -0.3125)
+
+xdut vinp vinn voutp voutn vrefp vrefn vcm ibias clk p1 p1e p2 p2e en ready d_hi d_lo vdd 0
++ mdac_stage
+
+* next stage's sampling network
+xload voutp voutn vcm p2 p2b p2e p2eb vdd 0 next_stage_load
+
+* logic loads on the decision outputs
+cdhi d_hi 0 10f
+cdlo d_lo 0 10f
+cready ready 0 10f
+
+.control
+save vin_src voutp voutn vrefp vrefn p1e p2e d_hi d_lo ready vdd vvdd#branch
+tran 0.1n 1.81u 0 0.5n
+let vin = v(vin_src)
+let vres = v(voutp) - v(voutn)
+let vref = v(vrefp) - v(vrefn)
+let p1e = v(p1e)
+let p2e = v(p2e)
+let dhi = v(d_hi)
+let dlo = v(d_lo)
+let ready = v(ready)
+let vdd = v(vdd)
+let idd = -i(vvdd)
+set wr_singlescale
+set wr_vecnames
+wrdata residue.txt vin vres vref p1e p2e dhi dlo ready vdd idd
+.endc
+
+.end

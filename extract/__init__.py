@@ -1,0 +1,1 @@
+"""Waveform extraction for the stage testbenches"""
