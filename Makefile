@@ -2,7 +2,7 @@
 
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)

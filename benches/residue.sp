@@ -1,10 +1,10 @@
 * firmdac residue at 10 MS/s
-* Operating point: a transient from power-up. en rises at 30 ns with the clock
-* running, the sequencer wakes the stage, and only conversions after ready are judged.
+* Operating point: a transient from power-up (uic, supplies ramped). en rises at
+* 30 ns with the clock running, the sequencer wakes the stage, and only
+* conversions after ready are judged.
 
 .include stage/mdac_stage.spice
 .include stage/next_stage_load.spice
-.include build/cells/ota_core.spice
 .include benches/sources.spice
 
 * enable
@@ -34,7 +34,7 @@ cready ready 0 10f
 
 .control
 save vin_src voutp voutn vrefp vrefn p1e p2e d_hi d_lo ready vdd vvdd#branch
-tran 0.1n 1.81u 0 0.5n
+tran 0.1n 1.81u 0 0.5n uic
 let vin = v(vin_src)
 let vres = v(voutp) - v(voutn)
 let vref = v(vrefp) - v(vrefn)

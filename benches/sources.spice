@@ -3,9 +3,10 @@
 .param tper=100n tedge=100p vcm=0.6 vrefh=0.25 tdelay=10n
 
 * metered supply: the macro's vdd pin and the ibias source
-* The mirror's reference branch sits on vbench, so it is not metered.
-vvdd vdd 0 {vdd}
-vbench vbench 0 {vdd}
+* The mirror's reference branch sits on vbench, so it is not metered. Both
+* supplies ramp up in 2 ns, because the runs start from power-up with uic.
+vvdd vdd 0 pwl(0 0 2n {vdd})
+vbench vbench 0 pwl(0 0 2n {vdd})
 
 * 20 uA ibias from a PMOS mirror on the metered supply
 iref gref 0 20u

@@ -1,11 +1,11 @@
 * firmdac start-up from enable
-* Operating point: a transient from power-up with the clock running and en low.
+* Operating point: a transient from power-up (uic, supplies ramped) with the clock
+* running and en low.
 * en first gets runt pulses of 0.2, 1 and 50 ns and a rise that is dropped
 * mid-count, then rises for good at 630 ns. Start-up is timed from that edge.
 
 .include stage/mdac_stage.spice
 .include stage/next_stage_load.spice
-.include build/cells/ota_core.spice
 .include benches/sources.spice
 
 * enable: runt pulses, a rise dropped mid-count, then the real rise
@@ -32,7 +32,7 @@ cready ready 0 10f
 
 .control
 save en p2e voutp voutn ready vdd vprobe#branch
-tran 0.1n 2.01u 0 0.5n
+tran 0.1n 2.01u 0 0.5n uic
 meas tran runt_ready_max_v max v(ready) from=0 to=630n
 echo "runt_ready_max_v = $&runt_ready_max_v"
 let en = v(en)
