@@ -35,6 +35,7 @@ test:
 # Residue table of the stage at the typical corner
 typical: all
 	signoff sim signoff/firmdac.toml residue --corner tt
+	@cat build/signoff/firmdac.sim.residue/spec/residue/tt/post.log
 
 # Switch on-resistance over 0.35 to 0.85 V at ss_cold, outside CI
 ron-sweep: all

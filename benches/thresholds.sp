@@ -1,7 +1,8 @@
 * Comparator thresholds
 * Operating point: every run starts from the DC state at t = 0, inside the amplify phase so
-* that the comparators' top plates are held at vcm. Two conversions follow, starting at 50 ns
-* and 150 ns. The first sets a known previous decision and the second is read at 270 ns.
+* that the comparators' top plates are held at vcm. Conversions start at 50 ns and 150 ns.
+* The bisection reads the first decision. The timing runs set a known previous decision
+* with the first conversion and read the second.
 * Each comparator has its own 50 ohm input pair, so both thresholds are bisected at once.
 
 .include stage/next_stage_load.spice
@@ -66,21 +67,24 @@ xload outp outn vcm p2 p2b p2e p2eb vdd 0 next_stage_load
 save qhi qlo p1ein v(vdd)
 
 * Bisect both thresholds, differential volts
-set hi_low = -0.1
-set hi_high = 0.4
-set lo_low = -0.4
-set lo_high = 0.1
-foreach step 1 2 3 4 5 6 7 8 9 10 11
+* Each step converts once from the DC state and reads the decision latched at 95 ns.
+set hi_low = 0
+set hi_high = 0.3
+set lo_low = -0.3
+set lo_high = 0
+foreach step 1 2 3 4 5 6 7 8 9
   let hi_mid = ($hi_low + $hi_high) / 2
   let lo_mid = ($lo_low + $lo_high) / 2
   set hi_try = "$&hi_mid"
   set lo_try = "$&lo_mid"
+  alter vhi_first dc = $hi_try
   alter vhi_second dc = $hi_try
+  alter vlo_first dc = $lo_try
   alter vlo_second dc = $lo_try
-  tran 0.5n 280n
-  meas tran q_hi_read find v(qhi) at=270n
-  meas tran q_lo_read find v(qlo) at=270n
-  meas tran supply find v(vdd) at=270n
+  tran 0.5n 180n
+  meas tran q_hi_read find v(qhi) at=170n
+  meas tran q_lo_read find v(qlo) at=170n
+  meas tran supply find v(vdd) at=170n
   if q_hi_read > supply / 2
     set hi_high = $hi_try
   else

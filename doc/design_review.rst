@@ -54,7 +54,7 @@ Findings of the first review
      - A runt low pulse on en cleared the sequencer only in part while the bias clamps acted, leaving ready high over a disturbed bias.
      - minor
      - en passes a reset synchroniser whose output powers the bias and the clocking and restarts the whole count.
-     - ``startup`` with en pulses of 0.2, 1 and 50 ns and en dropped mid-count
+     - ``startup`` with en pulses of 0.2, 1 and 50 ns and en dropped mid-count, and its row ``runt_ready``
    * - R9
      - The kit draws each device's threshold separately, so the pair alone gives 1.0 mV of offset sigma and the loads add more.
      - minor
@@ -81,7 +81,7 @@ Cases of the second reading
    * - C2
      - With the plan's counts ready rises at about 500 ns, while the first valid residue comes at about 800 ns at ss_cold, so the first residues a user takes after ready are wrong. A wake time measured to the first good residue does not notice.
      - serious
-     - The sequencer's counts are set from transistor start-up runs, and a row of the project's own fails when any residue taken after ready lies more than 1 mV from the settled one.
+     - The sequencer's counts are set from transistor start-up runs, so the first residue after ready comes one conversion after the first settled one at every corner. A row of the project's own fails when any residue taken after ready lies more than 1 mV from the settled one, and the wake time is taken to the first residue after ready.
      - ``startup`` row ``ready_valid`` at every corner
    * - C3
      - A slip in the threshold capacitor ratio doubles both comparator thresholds to +-250 mV. The residue inputs still resolve correctly and the model copies the measured thresholds, so every row passes while the stage's redundancy is gone.

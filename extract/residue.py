@@ -1,12 +1,11 @@
 """Residue extraction"""
 
-import argparse
 import sys
 from dataclasses import dataclass
 
 import numpy as np
 
-from extract.wave import WaveformError, average, read_wrdata
+from extract.wave import WaveformError, average, command_line
 
 COLUMNS = ("time", "vin", "vres", "vref", "p1e", "p2e", "dhi", "dlo", "ready", "vdd", "idd")
 
@@ -159,19 +158,7 @@ def report(result):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python3 -m extract.residue",
-        description="Residue error and power from an ngspice wrdata file",
-    )
-    parser.add_argument("file", help="wrdata file with columns " + " ".join(COLUMNS))
-    arguments = parser.parse_args(argv)
-    try:
-        result = extract(read_wrdata(arguments.file, COLUMNS))
-    except WaveformError as error:
-        print(f"residue: error: {error}", file=sys.stderr)
-        return 1
-    print(report(result))
-    return 0
+    return command_line(argv, "residue", "Residue error and power from an ngspice wrdata file", COLUMNS, extract, report)
 
 
 if __name__ == "__main__":

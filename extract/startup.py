@@ -1,19 +1,17 @@
 """Start-up extraction"""
 
-import argparse
 import sys
 from dataclasses import dataclass
 
 import numpy as np
 
-from extract.wave import WaveformError, average, read_wrdata, settled_from
+from extract.wave import WaveformError, command_line, settled_from
 
 COLUMNS = ("time", "en", "ready", "p2e", "vres", "ibias_probe", "vocm", "vdd")
 
 RESIDUE_BAND = 1e-3
 COMMON_MODE_BAND = 1e-3
 BIAS_BAND = 0.01
-BIAS_FINAL_WINDOW = 10e-9
 
 
 @dataclass
@@ -23,6 +21,7 @@ class Result:
     residues: np.ndarray
     common_modes: np.ndarray
     ready_high: np.ndarray
+    settle: float
     wake: float
     ready: float
     bad_after_ready: int
@@ -41,27 +40,49 @@ def first_settled_edge(edges, samples, band, what, source):
     return edges[index]
 
 
-def bias_settled(wave, enable):
-    """Last time the bias current lies outside its band around the final value."""
-    time = wave.time
-    current = wave["ibias_probe"]
-    final = average(time, current, time[-1] - BIAS_FINAL_WINDOW, time[-1])
+def period_average(time, values, period):
+    """Trailing average over one period, at each corner and one period after it."""
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)))
+
+    def integral_at(points):
+        index = np.clip(np.searchsorted(time, points, side="right") - 1, 0, len(time) - 2)
+        value = np.interp(points, time, values)
+        return integral[index] + (points - time[index]) * (values[index] + value) / 2
+
+    points = np.unique(np.concatenate((time, time + period)))
+    points = points[(points >= time[0] + period) & (points <= time[-1])]
+    return points, (integral_at(points) - integral_at(points - period)) / period
+
+
+def bias_settled(wave, enable, period):
+    """Last time the period-averaged bias current lies outside its band around the final value.
+
+    The reference current carries clock feedthrough at the switching edges, so it is
+    judged on its average over one clock period rather than sample by sample.
+    """
+    points, means = period_average(wave.time, wave["ibias_probe"], period)
+    if points.size == 0 or points[-1] - period < points[0]:
+        raise WaveformError(f"{wave.source}: the run is shorter than two clock periods")
+    final = means[-1]
     band = BIAS_BAND * abs(final)
     if band == 0:
         raise WaveformError(f"{wave.source}: ibias_probe ends at zero")
-    deviation = current - final
-    outside = np.nonzero((np.abs(deviation) > band) & (time >= enable))[0]
+    previous = np.interp(points[-1] - period, points, means)
+    if abs(previous - final) > band:
+        raise WaveformError(
+            f"{wave.source}: ibias_probe still moves by more than 1% in the last clock period"
+        )
+    deviation = means - final
+    outside = np.nonzero((np.abs(deviation) > band) & (points >= enable))[0]
     if outside.size == 0:
         return enable
     last = outside[-1]
-    if last == len(time) - 1:
-        raise WaveformError(f"{wave.source}: ibias_probe is outside 1% of its final value at the end")
 
-    # Interpolate where the current enters its band
+    # Interpolate where the average enters its band
     edge = final + np.copysign(band, deviation[last])
-    start, stop = current[last], current[last + 1]
+    start, stop = means[last], means[last + 1]
     fraction = (edge - start) / (stop - start)
-    return time[last] + fraction * (time[last + 1] - time[last])
+    return points[last] + fraction * (points[last + 1] - points[last])
 
 
 def extract(wave):
@@ -82,12 +103,21 @@ def extract(wave):
     if ready_edges.size == 0:
         raise WaveformError(f"{wave.source}: ready never rises after en")
 
+    # Clock period from the p2e falling edges
+    period = float(np.median(np.diff(edges)))
+
     # Judge the residues against the final one
     residues = wave.at("vres", edges)
     common_modes = wave.at("vocm", edges)
     ready_high = wave.high("ready", edges) & (edges > ready_edges[0])
     bad = int(np.count_nonzero(ready_high & (np.abs(residues - residues[-1]) > RESIDUE_BAND)))
-    wake = first_settled_edge(edges, residues, RESIDUE_BAND, "the residue", wave.source)
+    settle = first_settled_edge(edges, residues, RESIDUE_BAND, "the residue", wave.source)
+
+    # Time the wake to the first good residue that a user of ready can take
+    taken = edges[edges > ready_edges[0]]
+    if taken.size == 0:
+        raise WaveformError(f"{wave.source}: no p2e falling edge after ready rises")
+    wake = max(settle, taken[0])
     common_mode = first_settled_edge(edges, common_modes, COMMON_MODE_BAND, "vocm", wave.source)
 
     return Result(
@@ -96,10 +126,11 @@ def extract(wave):
         residues=residues,
         common_modes=common_modes,
         ready_high=ready_high,
+        settle=settle - enable,
         wake=wake - enable,
         ready=ready_edges[0] - enable,
         bad_after_ready=bad,
-        bias=bias_settled(wave, enable) - enable,
+        bias=bias_settled(wave, enable, period) - enable,
         common_mode=common_mode - enable,
     )
 
@@ -115,6 +146,7 @@ def report(result):
             f"{(residue - final) * 1e3:12.4f} {common_mode * 1e3:10.4f} {int(ready):5d}"
         )
     lines += [
+        f"settle_ns = {result.settle * 1e9:.3f}",
         f"wake_ns = {result.wake * 1e9:.3f}",
         f"ready_ns = {result.ready * 1e9:.3f}",
         f"bad_after_ready = {result.bad_after_ready}",
@@ -125,19 +157,7 @@ def report(result):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python3 -m extract.startup",
-        description="Wake-up, bias and common-mode settling times from an ngspice wrdata file",
-    )
-    parser.add_argument("file", help="wrdata file with columns " + " ".join(COLUMNS))
-    arguments = parser.parse_args(argv)
-    try:
-        result = extract(read_wrdata(arguments.file, COLUMNS))
-    except WaveformError as error:
-        print(f"startup: error: {error}", file=sys.stderr)
-        return 1
-    print(report(result))
-    return 0
+    return command_line(argv, "startup", "Wake-up, bias and common-mode settling times from an ngspice wrdata file", COLUMNS, extract, report)
 
 
 if __name__ == "__main__":

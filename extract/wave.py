@@ -1,5 +1,7 @@
 """Waveform reading and edge finding"""
 
+import argparse
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -150,3 +152,17 @@ def settled_from(samples, tolerance):
     """First index from which every sample lies within tolerance of the last."""
     outside = np.nonzero(np.abs(samples - samples[-1]) > tolerance)[0]
     return 0 if outside.size == 0 else outside[-1] + 1
+
+
+def command_line(argv, name, description, columns, extract, report):
+    """Read one wrdata file, print the report, and return the exit status."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m extract.{name}", description=description)
+    parser.add_argument("file", help="wrdata file with columns " + " ".join(columns))
+    arguments = parser.parse_args(argv)
+    try:
+        result = extract(read_wrdata(arguments.file, columns))
+    except WaveformError as error:
+        print(f"{name}: error: {error}", file=sys.stderr)
+        return 1
+    print(report(result))
+    return 0

@@ -1,0 +1,137 @@
+# firmdac
+
+firmdac is the first stage of a 10-bit, 10 MS/s pipelined ADC, built as a hard macro on the sg13_lv devices of IHP SG13G2. It is a 1.5-bit MDAC. It samples a differential input of up to 1.0 V full scale on a bottom-plate flip-around network, resolves it with two comparators into D = -1, 0 or +1, and drives the residue 2Vin - D*Vref into the next stage, with Vref = 0.5 V. The ADC sits in an optical-link transceiver that converts in bursts and sleeps in between, so the stage powers down when en is low and a wake-up sequencer brings it back when en rises.
+
+Its main figure is a residue accurate to 0.6 mV at every corner of 1.14 to 1.26 V and 0 to 100 C.
+
+## Block diagram
+
+```
+            vrefp vrefn vcm                          ibias
+               |     |   |                             |
+ vinp ---+---[ flip_network ]--sump/sumn--[ ota_core: ota + cmfb + bias ]---+--- voutp
+ vinn ---+   Cs = Cf = 0.6 pF a side,                  ^      ^             +--- voutn
+         |   CMOS switches, bottom plate               |      |
+         |                                          bias_en  cm_rst
+         +--[ comparator +Vref/4 ]--qhi--+             |      |
+         +--[ comparator -Vref/4 ]--qlo--+--[ clocking ]      |
+                               ^          phases, D decode --> d_hi d_lo
+                               |             ^  ^
+                            cmp_en           |  |
+ clk, en ------------------[ sequencer ]-----+--+--> ready
+ p1 p1e p2 p2e ----------------------------> clocking
+```
+
+| Block | Source | Contents |
+|---|---|---|
+| `flip_network` | `cells/flip_network.sch` | cap_cmim Cs and Cf of 0.6 pF a side, input, feedback, DAC, top-plate and output reset switches |
+| `ota` | `cells/ota.sch` | NMOS telescopic cascode into PMOS common-source stages with fixed-bias NMOS loads, Miller capacitors returned to the NMOS cascode sources |
+| `cmfb` | `cells/cmfb.sch` | switched-capacitor sense of the outputs, one loop through both stages, inverting branch onto the first-stage load gates |
+| `bias` | `cells/bias.sch` | high-swing cascode bias from ibias, vcmi replica, power-down switches that open the ibias path |
+| `ota_core` | `cells/ota_core.sch` | ota, cmfb and bias as one flat cell, the unit that will be drawn |
+| `comparator` | `cells/comparator.sch` | StrongARM latch with SR latch and switched-capacitor thresholds at +-Vref/4 |
+| `clocking` | `cells/clocking.sch` | phase buffers and complements gated by bias_en, D decode |
+| `sequencer` | `rtl/sequencer.sv` | reset synchroniser on en, counted wake-up of bias, common mode and comparators, then ready |
+| `mdac_stage` | `stage/mdac_stage.spice` | the macro, every block above |
+
+The schematics in `cells/` are written by the Tcl scripts `cells/ota_schematics.tcl` (ota, cmfb, bias, ota_core) and `cells/schematics.tcl` (the others), which hold the device sizes and the reason for each and share their drawing procedures in `cells/schematic_lib.tcl`. Rerun a script with `tclsh` after you change it, and commit the script with its output. The stage netlist `stage/mdac_stage.spice` is hand-written. The sequencer is synthesised by Yosys onto sg13g2_stdcell, and the stage simulates it on the kit's standard-cell transistors.
+
+## Results
+
+Every figure below is from the schematic with junction areas and estimated wire loads, not from an extracted layout. The corner figures come from `signoff run signoff/firmdac.toml` on 2026-12-25; the switch and reltol figures from `make ron-sweep` and `make reltol-check` the same day.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| residue error, common offset removed (mV) | at most 0.6 | 0.374 | 0.422 | **0.877** | 0.587 |
+| OTA DC gain over +-0.5 V (dB) | at least 72 | 79.3 | 78.8 | 74.4 | 77.2 |
+| differential phase margin (deg) | at least 60 | 77.1 | 77.0 | 78.3 | 77.2 |
+| common-mode phase margin (deg) | at least 45 | 84.3 | 83.2 | 87.3 | 83.7 |
+| OTA input offset sigma, 30 seeds (mV) | at most 2 | 1.11 | | | |
+| enable to a residue within 1 mV (ns) | at most 1000 | 775 | 775 | 775 | 775 |
+| enable to bias current within 1% (ns) | at most 1000 | 280 | 281 | 281 | 280 |
+| enable to output common mode within 1 mV (ns) | at most 1000 | 875 | 975 | **1075** | 875 |
+| power-down current (uA) | at most 10 | | | | 9.05 |
+| power at 10 MS/s (mW) | at most 3.6 | 1.09 | | | |
+| output noise, stretch (uV rms) | at most 300 | **396** | **390** | **448** | **464** |
+
+Bold figures miss their limit. Empty cells belong to rows that the specification sets at one corner only. The rows that are not built yet (the model, the sequencer's benches and flow) and every figure still missed are listed in `signoff/pending`, which CI prints.
+
+Rows of the project's own, from the same run:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| upper comparator threshold (mV) | 100 to 150 | 124.5 | tt |
+| lower comparator threshold (mV) | -150 to -100 | -124.5 | every corner |
+| threshold error under mismatch, 10 seeds (mV) | at most 25 | 11.8 | tt, seed 2 |
+| ready during runt en pulses (V) | at most 0.3 | 0.003 | ff_hot |
+| residues after ready more than 1 mV off | 0 | 0 | every corner |
+
+Switches at ss_cold over node voltages of 0.35 to 0.85 V (`make ron-sweep`):
+
+| Switch | Limit (ohm) | Worst (ohm) |
+|---|---|---|
+| input sampling | 3000 | 1365 |
+| top-plate sampling | 3000 | 909 |
+| feedback | 1000 | 682 |
+| vcm DAC | 1000 | 682 |
+| reference DAC | | 682 |
+| output reset | 1000 | 682 |
+| next-stage input, sampling | 3000 | 2910 |
+| next-stage top plate | 3000 | 1888 |
+
+The whole sampling path settles a full-scale step with a time constant of 2.1 ns at ss_cold, against 4.2 ns allowed.
+
+## Getting started
+
+You need ngspice 45, xschem, Yosys, Python 3 with NumPy, the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the sign-off command that this project needs to judge its rows. Only a SIGNOFF PASS from `signoff` is signed off. Install the test runner with `python3 -m pip install pytest`.
+
+Run the stage at the typical corner and print its residue table:
+
+```
+make typical
+```
+
+Run the tests:
+
+```
+make test
+```
+
+`make signoff` runs every row at every corner, which takes about 50 CPU-minutes. `.ci/run` installs what CI needs, builds everything, runs the tests and the sign-off, and prints `signoff/pending`.
+
+## CPU time
+
+Each ngspice run is single-threaded. The times are wall-clock seconds of each run at tt during the sign-off run above, which ran eight runs at a time on eight cores, at reltol = 1e-4.
+
+| Bench | Runs | Seconds a run |
+|---|---|---|
+| `residue` | one a corner | 233 |
+| `startup` | one a corner | 224 |
+| `thresholds` | one a corner, ten seeds at tt | 87 |
+| `powerdown` | ff_hot | 24 |
+| `ota_gain` | one a corner | 9 |
+| `noise` | one a corner | 3 |
+| `loop` | one a corner | 2 |
+| `offset` | thirty seeds at tt | 1 |
+
+The whole sign-off took 6 min 44 s of wall-clock time and 50 CPU-minutes.
+
+## Benches
+
+Each bench in `benches/` is a plain ngspice deck that says in its first lines how it sets its operating point. The stage benches start from power-up with the supplies ramped and `uic`, because the stage's switched-capacitor common-mode sense has no DC path. Signals, references and phases come through 50 ohm with 100 ps edges, and the output drives a half-size next-stage network that samples on p2e and p2.
+
+| Bench | What it runs |
+|---|---|
+| `residue` | the stage at 10 MS/s: full-scale steps both ways, then the mid-code levels, judged after ready; `extract.residue` reads the output at each falling edge of p2e |
+| `startup` | en pulses of 0.2, 1 and 50 ns, a wake dropped mid-count, then en rises for good; `extract.startup` times the first residue after ready, the ibias current averaged over a clock period, and the output common mode |
+| `powerdown` | en low with the clock running, vdd pin and the ibias source metered together |
+| `ota_gain` | ota_core in closed loop across +-0.5 V output, least incremental gain, Vds - Vdsat of every device |
+| `loop` | loop gain broken at the outputs with the amplify-phase network, its switches and the load; prints beta |
+| `offset` | ota_core in unity feedback, one operating point a seed |
+| `noise` | .noise of the amplify phase at the real feedback factor plus the sampled kT/C, an estimate because ngspice has no periodic noise analysis |
+| `thresholds` | both comparators bisected on their own inputs, and their decision time |
+| `switch_ron` | on-resistance of every switch across the node range, and the sampling time constant (outside CI) |
+
+## Design documents
+
+`doc/datasheet.rst` describes the pins, the timing, power-down and wake-up, and the characteristics, with plots written by `scripts/plots.py` (which needs matplotlib) from the sign-off waveforms. `doc/design_review.rst` holds the review of the plan and the cases found later, each with the test or run that covers it. `doc/design_notes.rst` keeps each design failure met so far, with its cause and fix.
