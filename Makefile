@@ -41,9 +41,10 @@ typical: all
 ron-sweep: all
 	signoff sim sweeps/ron.toml switch_ron --corner ss_cold
 
-# Residue at reltol 1e-5, against the 1e-4 of the sign-off runs
+# Residue and offset at reltol 1e-5, against the 1e-4 of the sign-off runs
 reltol-check: all
 	signoff sim sweeps/reltol.toml residue --corner tt
+	signoff sim sweeps/reltol.toml offset --corner tt
 
 signoff: all
 	signoff run signoff/firmdac.toml

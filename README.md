@@ -81,6 +81,8 @@ Switches at ss_cold over node voltages of 0.35 to 0.85 V (`make ron-sweep`):
 
 The whole sampling path settles a full-scale step with a time constant of 2.1 ns at ss_cold, against 4.2 ns allowed.
 
+At reltol = 1e-5, ten times tighter than the sign-off runs (`make reltol-check`, residue and offset at tt), the residue error moved from 0.3742 to 0.3730 mV, no single conversion's error moved by more than 8.4 uV, and none of the 30 offset samples moved. The residue run took 366 s there, against 233 s.
+
 ## Getting started
 
 You need ngspice 45, xschem, Yosys, Python 3 with NumPy, the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the sign-off command that this project needs to judge its rows. Only a SIGNOFF PASS from `signoff` is signed off. Install the test runner with `python3 -m pip install pytest`.
