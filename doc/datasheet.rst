@@ -3,7 +3,7 @@ firmdac datasheet
 
 firmdac is the first stage of a 10-bit, 10 MS/s pipelined ADC on IHP SG13G2. Each conversion samples the differential input on a bottom-plate flip-around network, decides D = -1, 0 or +1 with two comparators at +-Vref/4, and amplifies the residue 2Vin - D*Vref onto its outputs during the second half of the period. The next stage samples that residue on the falling edge of p2e. Between bursts you can pull en low, and the stage then draws less than 10 uA with the clock still running.
 
-Every figure on this page comes from the schematic, with junction areas and estimated wire loads, in the sign-off run of ``signoff/firmdac.toml`` made on 2026-12-25. No layout has been extracted yet.
+Every figure on this page comes from the schematic, with junction areas and estimated wire loads, in the sign-off run of ``signoff/firmdac.toml`` made by ``.ci/run`` on a clean clone on 2026-12-25. No layout has been extracted yet.
 
 Operating conditions
 --------------------

@@ -7,20 +7,24 @@ Its main figure is a residue accurate to 0.6 mV at every corner of 1.14 to 1.26 
 ## Block diagram
 
 ```
-            vrefp vrefn vcm                          ibias
-               |     |   |                             |
- vinp ---+---[ flip_network ]--sump/sumn--[ ota_core: ota + cmfb + bias ]---+--- voutp
- vinn ---+   Cs = Cf = 0.6 pF a side,                  ^      ^             +--- voutn
-         |   CMOS switches, bottom plate               |      |
-         |                                          bias_en  cm_rst
-         +--[ comparator +Vref/4 ]--qhi--+             |      |
-         +--[ comparator -Vref/4 ]--qlo--+--[ clocking ]      |
-                               ^          phases, D decode --> d_hi d_lo
-                               |             ^  ^
-                            cmp_en           |  |
- clk, en ------------------[ sequencer ]-----+--+--> ready
- p1 p1e p2 p2e ----------------------------> clocking
+                    vrefp, vrefn, vcm             ibias
+                            |                       |
+ vinp, vinn --+----> flip_network <----------> ota_core ------+----> voutp, voutn
+              |      Cs = Cf = 0.6 pF       ota, cmfb, bias   |
+              |            ^                                  |
+              |            +---------- voutp, voutn ----------+
+              |            |
+              |      phases, DAC selects
+              |            |
+              +----> comparators ---- qhi, qlo ----> clocking ---------> d_hi, d_lo
+                     at +-Vref/4                        ^
+                                                        |
+                                              p1, p1e, p2, p2e
+
+ clk, en ----------> sequencer ---> bias_en, cm_rst, cmp_en, ready
 ```
+
+The clocking block buffers the bench phases for the network and the comparators, and decodes qhi and qlo into the DAC selects and D. The sequencer's bias_en powers the bias and the clocking, cm_rst holds the common-mode sense in reset, and cmp_en enables the comparators.
 
 | Block | Source | Contents |
 |---|---|---|
@@ -38,7 +42,7 @@ The schematics in `cells/` are written by the Tcl scripts `cells/ota_schematics.
 
 ## Results
 
-Every figure below is from the schematic with junction areas and estimated wire loads, not from an extracted layout. The corner figures come from `signoff run signoff/firmdac.toml` on 2026-12-25; the switch and reltol figures from `make ron-sweep` and `make reltol-check` the same day.
+Every figure below is from the schematic with junction areas and estimated wire loads, not from an extracted layout. The corner figures come from `signoff run signoff/firmdac.toml` in a run of `.ci/run` on a clean clone on 2026-12-25; the switch and reltol figures from `make ron-sweep` and `make reltol-check` the same day.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -47,7 +51,7 @@ Every figure below is from the schematic with junction areas and estimated wire 
 | differential phase margin (deg) | at least 60 | 77.1 | 77.0 | 78.3 | 77.2 |
 | common-mode phase margin (deg) | at least 45 | 84.3 | 83.2 | 87.3 | 83.7 |
 | OTA input offset sigma, 30 seeds (mV) | at most 2 | 1.11 | | | |
-| enable to a residue within 1 mV (ns) | at most 1000 | 775 | 775 | 775 | 775 |
+| enable to the first residue after ready, within 1 mV (ns) | at most 1000 | 875 | 875 | 875 | 875 |
 | enable to bias current within 1% (ns) | at most 1000 | 280 | 281 | 281 | 280 |
 | enable to output common mode within 1 mV (ns) | at most 1000 | 875 | 975 | **1075** | 875 |
 | power-down current (uA) | at most 10 | | | | 9.05 |
@@ -99,24 +103,24 @@ Run the tests:
 make test
 ```
 
-`make signoff` runs every row at every corner, which takes about 50 CPU-minutes. `.ci/run` installs what CI needs, builds everything, runs the tests and the sign-off, and prints `signoff/pending`.
+`make signoff` runs every row at every corner, which takes about 46 CPU-minutes. `.ci/run` installs what CI needs, builds everything, runs the tests and the sign-off, and prints `signoff/pending`.
 
 ## CPU time
 
-Each ngspice run is single-threaded. The times are wall-clock seconds of each run at tt during the sign-off run above, which ran eight runs at a time on eight cores, at reltol = 1e-4.
+Each ngspice run is single-threaded. The times are wall-clock seconds of each run at tt (powerdown at ff_hot) during the `.ci/run` run named under Results, which ran eight runs at a time on eight cores, at reltol = 1e-4.
 
 | Bench | Runs | Seconds a run |
 |---|---|---|
-| `residue` | one a corner | 233 |
-| `startup` | one a corner | 224 |
-| `thresholds` | one a corner, ten seeds at tt | 87 |
-| `powerdown` | ff_hot | 24 |
-| `ota_gain` | one a corner | 9 |
+| `residue` | one a corner | 215 |
+| `startup` | one a corner | 198 |
+| `thresholds` | one a corner, ten seeds at tt | 79 |
+| `powerdown` | ff_hot | 17 |
+| `ota_gain` | one a corner | 10 |
 | `noise` | one a corner | 3 |
 | `loop` | one a corner | 2 |
 | `offset` | thirty seeds at tt | 1 |
 
-The whole sign-off took 6 min 44 s of wall-clock time and 50 CPU-minutes.
+The whole sign-off took 6 min 12 s of wall-clock time and 46 CPU-minutes.
 
 ## Benches
 
