@@ -158,7 +158,8 @@ def report(result):
 
 
 def main(argv=None):
-    return command_line(argv, "residue", "Residue error and power from an ngspice wrdata file", COLUMNS, extract, report)
+    description = "Residue error and power from an ngspice wrdata file"
+    return command_line(argv, "residue", description, COLUMNS, extract, report)
 
 
 if __name__ == "__main__":

@@ -109,12 +109,13 @@ def extract(wave):
     # Judge the residues against the final one
     residues = wave.at("vres", edges)
     common_modes = wave.at("vocm", edges)
-    ready_high = wave.high("ready", edges) & (edges > ready_edges[0])
+    after_ready = edges > ready_edges[0]
+    ready_high = wave.high("ready", edges) & after_ready
     bad = int(np.count_nonzero(ready_high & (np.abs(residues - residues[-1]) > RESIDUE_BAND)))
     settle = first_settled_edge(edges, residues, RESIDUE_BAND, "the residue", wave.source)
 
     # Time the wake to the first good residue that a user of ready can take
-    taken = edges[edges > ready_edges[0]]
+    taken = edges[after_ready]
     if taken.size == 0:
         raise WaveformError(f"{wave.source}: no p2e falling edge after ready rises")
     wake = max(settle, taken[0])
@@ -157,7 +158,8 @@ def report(result):
 
 
 def main(argv=None):
-    return command_line(argv, "startup", "Wake-up, bias and common-mode settling times from an ngspice wrdata file", COLUMNS, extract, report)
+    description = "Wake-up, bias and common-mode settling times from an ngspice wrdata file"
+    return command_line(argv, "startup", description, COLUMNS, extract, report)
 
 
 if __name__ == "__main__":
