@@ -7,9 +7,9 @@ export PDK := ihp-sg13g2
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists sequencer test typical ron-sweep reltol-check signoff clean
+.PHONY: all netlists sequencer layout rules test typical ron-sweep reltol-check signoff clean
 
-all: netlists sequencer
+all: netlists sequencer layout
 
 netlists: $(NETLISTS)
 
@@ -21,12 +21,42 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) xschemrc
 	@! grep -q -i "error" build/cells/$*.log || (cat build/cells/$*.log; false)
 	@test -s $@
 
+# Netlist ota_core flat, its three cells inlined, as one subcircuit
+# xschem writes a flat netlist without the .subckt line, so the wrapper takes
+# the port order from the top-level pin comments.
+build/cells/ota_core.spice: cells/ota_core.sch cells/ota.sch cells/cmfb.sch cells/bias.sch $(wildcard cells/*.sym) xschemrc
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschemrc --tcl 'set flat_netlist 1; set undo_type memory' \
+	  -o build/cells -N ota_core.flat $< > build/cells/ota_core.log 2>&1
+	@! grep -q -i "error" build/cells/ota_core.log || (cat build/cells/ota_core.log; false)
+	@test -s build/cells/ota_core.flat
+	{ awk '/^\*--------BEGIN/ {exit} /^\*\.(IPIN|OPIN|IOPIN) / {ports = ports " " $$2} \
+	    END {print ".subckt ota_core" ports}' build/cells/ota_core.flat; \
+	  grep -v '^\*\|^\.end' build/cells/ota_core.flat; echo ".ends ota_core"; } \
+	  | tr 'A-Z' 'a-z' > $@
+
 # Synthesise the wake-up sequencer onto the kit's standard cells
 sequencer: build/cells/sequencer.spice
 
 build/cells/sequencer.spice: rtl/sequencer.sv scripts/synth_sequencer.tcl
 	@mkdir -p build/cells build/rtl
 	TMPDIR=/tmp yosys -q -c scripts/synth_sequencer.tcl
+
+# Draw the OTA core in Magic; Magic carries on after a script error, so read its log
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/ota_core.gds
+
+build/layout/ota_core.gds: layout/ota_core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota_core.tcl $@ < /dev/null > build/layout/magic.log 2>&1
+	@! grep -a -q -i "error" build/layout/magic.log || (cat build/layout/magic.log; false)
+	@test -s $@
+
+# Substrate-tie distance and wide-metal spacing of the drawn core
+rules: build/layout/ota_core.gds
+	python3 scripts/layout_rules.py $<
 
 # Python extraction tests
 test:

@@ -1,12 +1,12 @@
-* OTA loop gain in the amplify phase
+* OTA core loop gain in the amplify phase
 * Operating point: DC only. Bench resistors set the summing nodes (100 Mohm
-* from each output, 10 Mohm to vcmi) and a 100 Mohm servo holds the CMFB sense
-* node at its steady switched-capacitor level. Both paths have corners below
-* 20 kHz, so the loop gain is read from 1 MHz up.
-* The loop is broken at the OTA outputs by Tian's double injection. The core is
-* placed as its three cells, wired as in ota_core, so that the CMFB sense, the
-* flip-around network and the next-stage load sit on the far side of the break
-* and one break cuts the differential and the common-mode loop alike.
+* from each output, 10 Mohm to vcmi), and a noiseless integrator holds the CMFB
+* sense node at vbcm + (vocm - vcm) through 10 Mohm. These paths have corners
+* below 20 kHz, so the loop gain is read from 1 MHz up.
+* ota_core is placed as one cell and both loops are broken at its outputs by
+* Tian's double injection, pure in mode: a differential pair of runs (+/- at the
+* two outputs) and a common-mode pair (+/+). The CMFB sense (senp, senn), the
+* flip-around network and the next-stage load sit on the far side of the break.
 
 .include stage/next_stage_load.spice
 
@@ -32,12 +32,8 @@ rhi hi_src hi 50
 vlo lo_src 0 0
 rlo lo_src lo 50
 
-* ota core as its three cells, so that the break sits ahead of the CMFB sense
-xota inp inn yp yn vcmfb vbn vbn2 vbnc vbpc vdd 0 ota
-xcmfb xp xn vcm vbcm vcmfb lo hi hi lo lo hi vdd 0 cmfb
-xbias ibias hi vbn vbn2 vbnc vbpc vbcm vcmi vdd 0 bias
-
-* flip-around network and next stage, the summing nodes crossed onto the OTA
+* core, network and next stage, the summing nodes crossed onto the OTA
+xdut inp inn yp yn xp xn vcm vcmi ibias hi lo lo hi hi lo vdd 0 ota_core
 xnet vinp vinn inn inp xp xn vrefp vrefn vcm vcmi lo hi lo hi hi lo
 + lo hi hi lo lo hi vdd 0 flip_network
 xnext xp xn vcm hi lo hi lo vdd 0 next_stage_load
@@ -47,24 +43,21 @@ rfp xp inn 100meg noisy=0
 rfn xn inp 100meg noisy=0
 rgp inn vcmi 10meg noisy=0
 rgn inp vcmi 10meg noisy=0
-ecm cms_src 0 vol='v(vbcm) + 10*(0.5*(v(xp)+v(xn)) - v(vcm))'
-rcm cms_src xcmfb.cmsense 100meg noisy=0
+gcm 0 cms_int cur='1u*(v(xdut.vbcm) + 0.5*(v(xp)+v(xn)) - v(vcm) - v(xdut.xcmfb_cmsense))'
+ccm cms_int 0 1u
+rcmi cms_int 0 1e15
+ecm cms_src 0 cms_int 0 1
+rcm cms_src xdut.xcmfb_cmsense 10meg noisy=0
 
 * Tian probes: series voltage and shunt current at each output
 vzp xp yp dc 0 ac 0
 vzn xn yn dc 0 ac 0
 izp 0 xp dc 0 ac 0
 izn 0 xn dc 0 ac 0
-
 .control
-save xp xn yp yn inp inn vcmi vzp#branch vzn#branch
+save xp xn yp yn inp inn vcmi vzp#branch vzn#branch xdut.vcmfb xdut.xcmfb_cmsense
 op
 echo "op: yp $&v(yp) yn $&v(yn) inp $&v(inp) vcmi $&v(vcmi)"
-
-* CMFB diode pole, from its gm and the gate capacitance on vcmfb
-let cdiode = @n.xcmfb.xmd.nsg13_lv_pmos[cgg] + @n.xota.xm7a.nsg13_lv_pmos[cgg] + @n.xota.xm7b.nsg13_lv_pmos[cgg] + @n.xcmfb.xmd.nsg13_lv_pmos[cdd] + @n.xcmfb.xmc.nsg13_lv_nmos[cdd] + 10f
-let pole = @n.xcmfb.xmd.nsg13_lv_pmos[gm]/(2*pi*cdiode)/1e6
-echo "cm_pole_mhz = $&pole"
 
 * differential: voltage then current injection
 alter vzp acmag=0.5
@@ -88,8 +81,8 @@ meas ac ph_dm find tdm_ph when tdm_db=0
 let pm_dm = 180 + ph_dm
 let b = abs(ac1.bdm)
 meas ac beta_1m find b at=1e6
-echo "beta = $&beta_1m"
 let ugf_dm_mhz = ugf_dm/1e6
+echo "beta = $&beta_1m"
 echo "ugf_dm_mhz = $&ugf_dm_mhz"
 echo "pm_dm_deg = $&pm_dm"
 
@@ -100,6 +93,14 @@ alter vzp acmag=0.5
 alter vzn acmag=0.5
 ac dec 20 1e6 1e10
 let tvc = -(v(yp)+v(yn))/(v(xp)+v(xn))
+
+* CMFB diode pole, where the sense-to-vcmfb gain falls 3 dB below its 1 MHz value
+let diode_gain = db(v(xdut.vcmfb)/v(xdut.xcmfb_cmsense))
+let diode_drop = diode_gain - diode_gain[0]
+meas ac cm_pole when diode_drop=-3.0103
+let cm_pole_mhz = cm_pole/1e6
+echo "cm_pole_mhz = $&cm_pole_mhz"
+
 alter vzp acmag=0
 alter vzn acmag=0
 alter izp acmag=0.5
@@ -115,10 +116,9 @@ meas ac ugf_cm when tcm_db=0
 meas ac ph_cm find tcm_ph when tcm_db=0
 let pm_cm = 180 + ph_cm
 let ugf_cm_mhz = ugf_cm/1e6
-let pole_ratio = op1.pole/ugf_cm_mhz
+let pole_ratio = ac3.cm_pole_mhz/ugf_cm_mhz
 echo "ugf_cm_mhz = $&ugf_cm_mhz"
 echo "cm_pole_ratio = $&pole_ratio"
 echo "pm_cm_deg = $&pm_cm"
-
 .endc
 .end

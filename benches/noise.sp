@@ -4,8 +4,8 @@
 * flip-around network held in amplify and the next stage in place, and the
 * sampling noise is added as kT/C on Cs + Cf, doubled by the stage gain.
 * Operating point: DC, with noiseless bench resistors setting the summing nodes
-* (100 Mohm from each output, 10 Mohm to vcmi) and a noiseless 100 Mohm servo
-* holding the CMFB sense node. Their corners sit below 20 kHz, and the noise is
+* (100 Mohm from each output, 10 Mohm to vcmi) and a noiseless integrator that
+* holds the CMFB sense node at vbcm + (vocm - vcm) through 10 Mohm. Their corners sit below 20 kHz, and the noise is
 * integrated from 10 kHz to 10 GHz.
 
 .include stage/next_stage_load.spice
@@ -33,7 +33,7 @@ vlo lo_src 0 0
 rlo lo_src lo 50
 
 .nodeset v(outp)=0.6 v(outn)=0.6
-xdut inp inn outp outn vcm vcmi ibias hi lo lo hi hi lo vdd 0 ota_core
+xdut inp inn outp outn outp outn vcm vcmi ibias hi lo lo hi hi lo vdd 0 ota_core
 xnet vinp vinn inn inp outp outn vrefp vrefn vcm vcmi lo hi lo hi hi lo
 + lo hi hi lo lo hi vdd 0 flip_network
 xnext outp outn vcm hi lo hi lo vdd 0 next_stage_load
@@ -43,8 +43,11 @@ rfp outp inn 100meg noisy=0
 rfn outn inp 100meg noisy=0
 rgp inn vcmi 10meg noisy=0
 rgn inp vcmi 10meg noisy=0
-ecm cms_src 0 vol='v(xdut.vbcm) + 10*(0.5*(v(outp)+v(outn)) - v(vcm))'
-rcm cms_src xdut.cmsense 100meg noisy=0
+gcm 0 cms_int cur='1u*(v(xdut.vbcm) + 0.5*(v(outp)+v(outn)) - v(vcm) - v(xdut.xcmfb_cmsense))'
+ccm cms_int 0 1u
+rcmi cms_int 0 1e15
+ecm cms_src 0 cms_int 0 1
+rcm cms_src xdut.xcmfb_cmsense 10meg noisy=0
 
 * Cs + Cf of one side on a resistor: its noise is kT/C at this corner
 vktc ktc_src 0 dc 0 ac 1

@@ -1,8 +1,9 @@
 * OTA core input offset in unity feedback
 * Operating point: DC. The inputs sit at vcmi, 50 ohm away from sources that
 * subtract (outp - outn) from their difference, which closes unity differential
-* feedback at the OTA's own input common mode. A bench-side servo of 100 Mohm
-* holds the CMFB sense node at its steady switched-capacitor level. The offset
+* feedback at the OTA's own input common mode. A bench-side integrator holds the
+* CMFB sense node at the steady switched-capacitor level vbcm + (vocm - vcm)
+* through 10 Mohm. The offset
 * is the differential input (inp - inn) in that loop, the input that nulls the
 * output to within 1/A.
 
@@ -30,11 +31,14 @@ rinp inp_src inp 50
 rinn inn_src inn 50
 
 * common-mode servo onto the CMFB sense node
-ecm cms_src 0 vol='v(xdut.vbcm) + 10*(0.5*(v(outp)+v(outn)) - v(vcm))'
-rcm cms_src xdut.cmsense 100meg
+gcm 0 cms_int cur='1u*(v(xdut.vbcm) + 0.5*(v(outp)+v(outn)) - v(vcm) - v(xdut.xcmfb_cmsense))'
+ccm cms_int 0 1u
+rcmi cms_int 0 1e15
+ecm cms_src 0 cms_int 0 1
+rcm cms_src xdut.xcmfb_cmsense 10meg
 
 .nodeset v(outp)=0.6 v(outn)=0.6
-xdut inp inn outp outn vcm vcmi ibias bias_en cm_rst p1 p1b p2 p2b vdd 0 ota_core
+xdut inp inn outp outn outp outn vcm vcmi ibias bias_en cm_rst p1 p1b p2 p2b vdd 0 ota_core
 
 .control
 op
