@@ -38,7 +38,7 @@ The clocking block buffers the bench phases for the network and the comparators,
 | `sequencer` | `rtl/sequencer.sv` | reset synchroniser on en, counted wake-up of bias, common mode and comparators, then ready |
 | `mdac_stage` | `stage/mdac_stage.spice` | the macro, every block above |
 
-The schematics in `cells/` are written by the Tcl scripts `cells/ota_schematics.tcl` (ota, cmfb, bias, ota_core) and `cells/schematics.tcl` (the others), which hold the device sizes and the reason for each and share their drawing procedures in `cells/schematic_lib.tcl`. Rerun a script with `tclsh` after you change it, and commit the script with its output. The stage netlist `stage/mdac_stage.spice` is hand-written. The sequencer is synthesised by Yosys onto sg13g2_stdcell, and the stage simulates it on the kit's standard-cell transistors.
+Every schematic in `cells/` is drawn in xschem and is the source that you edit, with the reason for each device size written beside the device. `ota_core` is a hierarchy of `ota`, `cmfb` and `bias`, which the build netlists flat for sign-off and LVS. The stage netlist `stage/mdac_stage.spice` is hand-written. The sequencer is synthesised by Yosys onto sg13g2_stdcell, and the stage simulates it on the kit's standard-cell transistors.
 
 ## Results
 
