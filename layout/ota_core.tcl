@@ -22,6 +22,7 @@ array set size {
 array set size {
     cc {22.63 22.63 2}
     cs {8 8 1}
+    cr {16 16 1}
     ccr {16 16 1}
     cd {21.6 30 2}
 }
@@ -258,10 +259,12 @@ proc pin {net layer x y {port 1}} {
 # Every source and drain net gets a Metal3 track in its row's outer channel and
 # every gate net one in its row's half of the middle channel. A net met in more
 # than one channel, or listed as leaving the block, also gets a Metal4 spine at the
-# left edge that crosses the whole block, and so do vss and vdd.
+# left edge that crosses the whole block, and so do vss and vdd. Nets listed as
+# east get their spines at the right edge instead, which keeps clocks off the
+# tracks of the other nets.
 # Each device is {name finger_width length fingers stripe_nets gate_nets}, where a
 # gate net "dummy" ties that finger to its outer stripe.
-proc block {tiers leaving} {
+proc block {tiers leaving {east {}}} {
     global devices tracks spines block_top block_left
 
     # Fill the channels in order of first use
@@ -291,7 +294,7 @@ proc block {tiers leaving} {
     foreach net [concat {*}[dict values $channels]] {
         set uses 0
         dict for {channel nets} $channels {if {$net in $nets} {incr uses}}
-        if {$uses > 1 && $net ni $spine_nets} {lappend spine_nets $net}
+        if {$uses > 1 && $net ni $spine_nets && $net ni $east} {lappend spine_nets $net}
     }
 
     # Give the supplies spines too, to join the rails of every tier
@@ -376,6 +379,11 @@ proc block {tiers leaving} {
         incr t
     }
     set block_top [expr {$base - 1.6}]
+    foreach net $east {
+        set right [expr {$right + 0.5}]
+        dict set spines $net $right
+    }
+    if {[llength $east]} {set right [expr {$right + 0.5}]}
 
     # Draw tracks, spines, rails and wells
     set tracks [dict create]
@@ -470,49 +478,55 @@ proc join_straps {span1 y1 span2 y2 args} {
 puts "ota_core: drawing the CMFB"
 cellname create cmfb
 load cmfb
+# Keep the branch and the reset switches at the left, by the sense capacitors and
+# the sense spine, and the clocked switches at the right on spines of their own.
+# An earlier drawing ran p2 beside cmsense and lifted the output common mode by
+# 13 mV.
 set nmos [subst {
+    {mc 1 1 4 {[alternate cs vcmfb 4]} cmsense}
+    {me 1 0.13 4 {[alternate vss cs 4]} bias_en}
     {min 0.5 0.13 1 {rstb vss} cm_rst}
     {ss1n 1 0.13 1 {senp csp} rstb}
     {ss2n 1 0.13 1 {senn csn} rstb}
     {sr1n 1 0.13 1 {csp vcm} cm_rst}
     {sr2n 1 0.13 1 {csn vcm} cm_rst}
     {sr3 1 0.13 1 {cmsense vbcm} cm_rst}
-    {sh1n 0.5 0.13 1 {csp rop} p1}
-    {sa1n 0.5 0.13 1 {rop vcm} p2}
-    {sh2n 0.5 0.13 1 {csn ron} p1}
-    {sa2n 0.5 0.13 1 {ron vcm} p2}
-    {sh3n 0.5 0.13 1 {cmsense rsp} p1}
-    {sa3n 0.5 0.13 1 {rsp vbcm} p2}
-    {sh4n 0.5 0.13 1 {cmsense rsn} p1}
-    {sa4n 0.5 0.13 1 {rsn vbcm} p2}
-    {mc 2 2 4 {[alternate cs vcmfb 4]} cmsense}
-    {me 1 0.13 4 {[alternate vss cs 4]} bias_en}
+    {sh1n 2 0.13 1 {csp rop} p1}
+    {sa1n 2 0.13 1 {rop vcm} p2}
+    {sh2n 2 0.13 1 {csn ron} p1}
+    {sa2n 2 0.13 1 {ron vcm} p2}
+    {sh3n 2 0.13 1 {cmsense rsp} p1}
+    {sa3n 2 0.13 1 {rsp vbcm} p2}
+    {sh4n 2 0.13 1 {cmsense rsn} p1}
+    {sa4n 2 0.13 1 {rsn vbcm} p2}
 }]
 set pmos [subst {
+    {md 8 0.5 16 {[alternate vdd vcmfb 16]} vcmfb}
+    {mk 1 0.13 1 {vcmfb vdd} bias_en}
     {mip 1 0.13 1 {rstb vdd} cm_rst}
     {ss1p 2 0.13 1 {senp csp} cm_rst}
     {ss2p 2 0.13 1 {senn csn} cm_rst}
     {sr1p 2 0.13 1 {csp vcm} rstb}
     {sr2p 2 0.13 1 {csn vcm} rstb}
-    {sh1p 1 0.13 1 {csp rop} p1b}
-    {sa1p 1 0.13 1 {rop vcm} p2b}
-    {sh2p 1 0.13 1 {csn ron} p1b}
-    {sa2p 1 0.13 1 {ron vcm} p2b}
-    {sh3p 1 0.13 1 {cmsense rsp} p1b}
-    {sa3p 1 0.13 1 {rsp vbcm} p2b}
-    {sh4p 1 0.13 1 {cmsense rsn} p1b}
-    {sa4p 1 0.13 1 {rsn vbcm} p2b}
-    {md 8 0.5 16 {[alternate vdd vcmfb 16]} vcmfb}
-    {mk 1 0.13 1 {vcmfb vdd} bias_en}
+    {sh1p 4 0.13 1 {csp rop} p1b}
+    {sa1p 4 0.13 1 {rop vcm} p2b}
+    {sh2p 4 0.13 1 {csn ron} p1b}
+    {sa2p 4 0.13 1 {ron vcm} p2b}
+    {sh3p 2 0.13 1 {cmsense rsp} p1b}
+    {sa3p 4 0.13 1 {rsp vbcm} p2b}
+    {sh4p 2 0.13 1 {cmsense rsn} p1b}
+    {sa4p 4 0.13 1 {rsn vbcm} p2b}
 }]
-set right [block [list [list $nmos $pmos]] {senp senn vcm bias_en cm_rst vcmfb p1 p1b vbcm p2 p2b cmsense}]
-lassign $size(cs) cs_w
-set x [expr {-($cs_w + 1.2) / 2.0 - 0.6}]
-foreach {name top bottom} {cs1 cmsense csp cs2 cmsense csn cr1 rsp rop cr2 rsn ron} {
-    cap_drop $name $cs_w $top $bottom $x [expr {$block_top / 2.0}]
-    set x [expr {$x - $cs_w - 3.2}]
+
+# Line vbcm up with the bias's spine, five places after bias_en
+set right [block [list [list $nmos $pmos]] {vcm cmsense bias_en cm_rst vcmfb senp senn vbcm} {p1 p1b p2 p2b}]
+set x -0.6
+foreach {name kind top bottom} {cs1 cs cmsense csp cs2 cs cmsense csn cr1 cr rsp rop cr2 cr rsn ron} {
+    set w [lindex $size($kind) 0]
+    cap_drop $name $w $top $bottom [expr {$x - ($w + 1.2) / 2.0}] [expr {$block_top / 2.0}]
+    set x [expr {$x - $w - 3.2}]
 }
-set cmfb_left [expr {$x + 2.0 + $cs_w / 2.0}]
+set cmfb_left [expr {$x + 1.4}]
 set cmfb_spines $spines
 set cmfb_top $block_top
 set cmfb_right $right
@@ -553,7 +567,7 @@ set pmos1 [subst {
 }]
 set nmos2 [subst {
     {mr1 6 0.5 4 {[alternate vcmi n2 4]} vcmi}
-    {mr2 2.1 0.3 1 {n2 vss} vcmi}
+    {mr2 1.95 0.3 1 {n2 vss} vcmi}
     {mbc 6 0.75 1 {vbnc n3} vbnc}
     {mx 2.6 0.3 1 {n3 n4} vbnc}
     {m3q 6 0.75 1 {vdd n5} vbnc}
@@ -561,7 +575,7 @@ set nmos2 [subst {
     {mq 10 1 10 {vss vss n4 vss n9 vss n9 vss n4 vss vss} {dummy [lrepeat 8 vbn] dummy}}
     {m1r 6 0.5 3 {[alternate n9 xr 3]} vcmi}
     {m3r 6 0.75 8 {[alternate xr o1r 8]} vbnc}
-    {mcr 2 2 1 {ndr n10} vbcm}
+    {mcr 1 1 1 {ndr n10} vbcm}
     {mer 1 0.13 1 {n10 vss} bias_en}
     {m11r 6 2 4 {[alternate vss vbcm 4]} vbn2}
 }]
