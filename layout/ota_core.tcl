@@ -480,8 +480,8 @@ cellname create cmfb
 load cmfb
 # Keep the branch and the reset switches at the left, by the sense capacitors and
 # the sense spine, and the clocked switches at the right on spines of their own.
-# An earlier drawing ran p2 beside cmsense and lifted the output common mode by
-# 13 mV.
+# An earlier order put the p2 gate track beside the cmsense one, which lifted the
+# output common mode by 12.5 mV in the extracted ota_gain run at tt.
 set nmos [subst {
     {mc 1 1 4 {[alternate cs vcmfb 4]} cmsense}
     {me 1 0.13 4 {[alternate vss cs 4]} bias_en}
