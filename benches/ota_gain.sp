@@ -142,8 +142,9 @@ xreplica_m11a copy_outp copy_vbn2 0 0 sg13_lv_nmos w=96u l=2u ng=16 m=1
 xreplica_m11b copy_outn copy_vbn2 0 0 sg13_lv_nmos w=96u l=2u ng=16 m=1
 
 .control
-* Allow 300 Newton steps at DC, because the 100 of the default failed at ss_cold.
-option itl1=300
+* Allow 1000 Newton steps at DC, because fewer failed at ss_cold. How many that
+* corner needs at the -0.25 V level moves with the order of the cells' devices.
+option itl1=1000
 set nmos_devices = ( m0 m1a m1b m3a m3b m11a m11b )
 set pmos_devices = ( m5a m5b m7a m7b m9a m9b )
 let gain_min = 1e3
