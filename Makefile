@@ -7,7 +7,7 @@ export PDK := ihp-sg13g2
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists sequencer layout rules test typical ron-sweep reltol-check signoff clean
+.PHONY: all netlists sequencer layout rules test typical ron-sweep reltol-check crossings signoff clean
 
 all: netlists sequencer layout
 
@@ -75,6 +75,18 @@ ron-sweep: all
 reltol-check: all
 	signoff sim sweeps/reltol.toml residue --corner tt
 	signoff sim sweeps/reltol.toml offset --corner tt
+
+# Shortest bench of each block at the crossings, outside CI
+# Two runs at a time, and no mismatch samples, since each case runs once.
+CROSSING_CORNERS := ss_cold,ff_hot_low,ss_hot_bcs,ff_hot_low_wcs
+CROSSING_BENCHES := ota_gain loop thresholds startup switch_ron
+empty :=
+space := $(empty) $(empty)
+CROSSING_DIR := build/signoff/crossings.sim.$(subst $(space),+,$(CROSSING_BENCHES))
+
+crossings: all
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 2; \
+	  status=$$?; cat $(CROSSING_DIR)/spec/table.md; exit $$status
 
 signoff: all
 	signoff run signoff/firmdac.toml
