@@ -12,14 +12,10 @@ ven en_src 0 pwl(0 0 30n 0 {30n+tedge} {vdd})
 ren en_src en 50
 
 * input: one level a conversion, changed as sampling starts
-* Full-scale steps both ways come first after ready, then the mid-code levels.
+* Each level is converted at least twice in a row after a full-scale step or a
+* change of level, so that the second conversion shows what the first one left.
 .param t0={tdelay+8*tper}
-vin vin_src 0 pwl(0 0 {t0} 0
-+ {t0+tedge} 0.5 {t0+tper} 0.5 {t0+tper+tedge} -0.5 {t0+2*tper} -0.5
-+ {t0+2*tper+tedge} 0.5 {t0+3*tper} 0.5 {t0+3*tper+tedge} -0.3125
-+ {t0+4*tper} -0.3125 {t0+4*tper+tedge} 0.3125 {t0+5*tper} 0.3125
-+ {t0+5*tper+tedge} -0.5 {t0+6*tper} -0.5 {t0+6*tper+tedge} 0
-+ {t0+7*tper} 0 {t0+7*tper+tedge} 0.3125 {t0+8*tper} 0.3125 {t0+8*tper+tedge} -0.3125)
+.include benches/residue_levels.spice
 
 xdut vinp vinn voutp voutn vrefp vrefn vcm ibias clk p1 p1e p2 p2e en ready d_hi d_lo vdd 0
 + mdac_stage
@@ -34,7 +30,7 @@ cready ready 0 10f
 
 .control
 save vin_src voutp voutn vrefp vrefn p1e p2e d_hi d_lo ready vdd vvdd#branch
-tran 0.1n 1.81u 0 0.5n uic
+tran 0.1n $&tstop 0 0.5n uic
 let vin = v(vin_src)
 let vres = v(voutp) - v(voutn)
 let vref = v(vrefp) - v(vrefn)

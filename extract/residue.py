@@ -12,6 +12,14 @@ COLUMNS = ("time", "vin", "vres", "vref", "p1e", "p2e", "dhi", "dlo", "ready", "
 # Either decision is accepted this close to a comparator threshold
 DECISION_MARGIN = 0.05
 
+# Read the residue where p2e has fallen to 99% of vdd.
+# The next stage's top-plate switch starts to give up its channel charge as soon
+# as p2e leaves vdd, and that kick on the output is the next stage's own error.
+READ_FRACTION = 0.99
+
+# Inputs this close together count as one level
+LEVEL_TOLERANCE = 1e-6
+
 
 @dataclass
 class Conversion:
@@ -22,6 +30,7 @@ class Conversion:
     residue: float
     ideal: float
     error: float
+    legal: bool
 
 
 @dataclass
@@ -30,6 +39,8 @@ class Result:
     offset: float
     error: float
     power: float
+    illegal: int
+    pairs: list
 
 
 def ideal_decision(vin, vref):
@@ -76,25 +87,42 @@ def level_errors(vin, errors, tolerance=1e-3):
     }
 
 
+def pair_differences(conversions):
+    """Residue of each conversion less the one before it, where both had one input and decision.
+
+    Returns a list of (index, difference) with index that of the later conversion.
+    """
+    pairs = []
+    for index in range(1, len(conversions)):
+        first, second = conversions[index - 1], conversions[index]
+        if abs(second.vin - first.vin) <= LEVEL_TOLERANCE and second.decision == first.decision:
+            pairs.append((index, second.residue - first.residue))
+    return pairs
+
+
+def read_instants(wave):
+    """Times where p2e falls through READ_FRACTION of vdd."""
+    return wave.edges("p2e", "fall", READ_FRACTION)
+
+
 def extract(wave):
-    """Judge every conversion taken while ready is high."""
+    """Judge every conversion read while ready is high."""
     wave.require(COLUMNS)
 
-    # Find the residue and sampling edges
-    residue_edges = wave.edges("p2e", "fall")
+    # Find the read instants and sampling edges
+    residue_edges = read_instants(wave)
     if residue_edges.size == 0:
         raise WaveformError(f"{wave.source}: p2e never falls")
     sample_edges = wave.edges("p1e", "fall")
     judged = residue_edges[wave.high("ready", residue_edges)]
     if judged.size < 2:
         raise WaveformError(
-            f"{wave.source}: {judged.size} conversion(s) with ready high at the "
-            "p2e falling edge, need at least 2"
+            f"{wave.source}: {judged.size} conversion(s) with ready high as p2e "
+            "falls, need at least 2"
         )
 
     # Judge each conversion
     conversions = []
-    failures = []
     for residue_time in judged:
         previous = residue_edges[residue_edges < residue_time]
         window_start = previous[-1] if previous.size else wave.time[0]
@@ -119,15 +147,11 @@ def extract(wave):
         residue = float(wave.at("vres", residue_time))
         ideal = 2 * vin - decision * vref
         conversions.append(
-            Conversion(float(residue_time), vin, vref, decision, residue, ideal, residue - ideal)
-        )
-        if not decision_is_legal(decision, vin, vref):
-            failures.append(
-                f"decision {decision:+d} at {residue_time * 1e9:.3f} ns for "
-                f"vin of {vin * 1e3:.2f} mV, expected {ideal_decision(vin, vref):+d}"
+            Conversion(
+                float(residue_time), vin, vref, decision, residue, ideal, residue - ideal,
+                decision_is_legal(decision, vin, vref),
             )
-    if failures:
-        raise WaveformError(f"{wave.source}: wrong decision(s): " + "; ".join(failures))
+        )
 
     # Remove the common offset
     errors = np.array([conversion.error for conversion in conversions])
@@ -137,28 +161,40 @@ def extract(wave):
     # Average the supply power over the judged periods
     power = average(wave.time, wave["vdd"] * wave["idd"], judged[0], judged[-1])
 
-    return Result(conversions, offset, worst, power)
+    illegal = sum(not conversion.legal for conversion in conversions)
+    return Result(conversions, offset, worst, power, illegal, pair_differences(conversions))
 
 
 def report(result):
-    lines = [f"{'time_ns':>10} {'vin_mv':>10} {'d':>3} {'residue_mv':>11} {'ideal_mv':>10} {'error_mv':>9}"]
-    for conversion in result.conversions:
+    steps = dict(result.pairs)
+    lines = [
+        f"{'time_ns':>10} {'vin_mv':>10} {'d':>3} {'residue_mv':>11} {'ideal_mv':>10} "
+        f"{'error_mv':>9} {'pair_uv':>8}"
+    ]
+    for index, conversion in enumerate(result.conversions):
+        pair = f"{steps[index] * 1e6:8.2f}" if index in steps else f"{'':>8}"
+        flag = "" if conversion.legal else "  illegal decision"
         lines.append(
             f"{conversion.time * 1e9:10.3f} {conversion.vin * 1e3:10.4f} {conversion.decision:+3d} "
             f"{conversion.residue * 1e3:11.4f} {conversion.ideal * 1e3:10.4f} "
-            f"{conversion.error * 1e3:9.4f}"
+            f"{conversion.error * 1e3:9.4f} {pair}{flag}"
         )
     lines += [
         f"error_mv = {result.error * 1e3:.4f}",
         f"offset_mv = {result.offset * 1e3:.4f}",
         f"power_mw = {result.power * 1e3:.4f}",
         f"conversions = {len(result.conversions)}",
+        f"illegal_decisions = {result.illegal}",
     ]
+    # A run without back-to-back levels prints no pair figure, so a row on it fails
+    if result.pairs:
+        worst = max(abs(difference) for _, difference in result.pairs)
+        lines += [f"pair_mv = {worst * 1e3:.4f}", f"pairs = {len(result.pairs)}"]
     return "\n".join(lines)
 
 
 def main(argv=None):
-    description = "Residue error and power from an ngspice wrdata file"
+    description = "Residue error, pair difference and power from an ngspice wrdata file"
     return command_line(argv, "residue", description, COLUMNS, extract, report)
 
 

@@ -30,13 +30,15 @@ class Waveform:
                 f"{self.source}: missing column(s) {' '.join(missing)} (found: {found})"
             )
 
-    def threshold(self):
-        """Logic threshold at every sample, half of the vdd column."""
-        return 0.5 * self.columns["vdd"]
+    def threshold(self, fraction=0.5):
+        """Logic threshold at every sample, a fraction of the vdd column."""
+        return fraction * self.columns["vdd"]
 
-    def edges(self, name, direction):
-        """Times where a logic column crosses half of vdd."""
-        return crossings(self.time, self.columns[name] - self.threshold(), 0.0, direction)
+    def edges(self, name, direction, fraction=0.5):
+        """Times where a logic column crosses a fraction of vdd, half by default."""
+        if not 0.0 < fraction < 1.0:
+            raise ValueError(f"fraction must lie between 0 and 1, not {fraction!r}")
+        return crossings(self.time, self.columns[name] - self.threshold(fraction), 0.0, direction)
 
     def at(self, name, times):
         return np.interp(times, self.time, self.columns[name])

@@ -73,10 +73,77 @@ def test_either_decision_near_a_threshold():
 
 
 @pytest.mark.parametrize("vin, decision", [(0.2, 0), (0.05, 1), (-0.2, 0), (0.3, -1)])
-def test_wrong_decision_fails(vin, decision):
-    levels = [0.0, 0.0, 0.0, vin]
-    with pytest.raises(WaveformError, match=r"wrong decision\(s\): decision"):
-        run(levels=levels, errors=[0.0] * 4, decisions=[0, 0, 0, decision])
+def test_wrong_decision_is_counted(vin, decision):
+    levels = [0.0, 0.0, 0.0, vin, 0.0]
+    result, _ = run(levels=levels, errors=[0.0] * 5, decisions=[0, 0, 0, decision, 0])
+    assert [c.legal for c in result.conversions] == [True, False, True]
+    assert result.illegal == 1
+    assert "illegal decision" in residue.report(result).splitlines()[2]
+    assert "illegal_decisions = 1" in residue.report(result)
+
+
+def test_every_wrong_decision_is_counted():
+    levels = [0.0, 0.0, 0.5, 0.0, -0.5, 0.1]
+    result, _ = run(levels=levels, errors=[0.0] * 6, decisions=[0, 0, 0, 1, 1, 0])
+    assert result.illegal == 3
+
+
+def test_legal_decisions_count_zero():
+    result, _ = run()
+    assert result.illegal == 0
+    assert "illegal_decisions = 0" in residue.report(result)
+
+
+@pytest.mark.parametrize("kick", [0.2e-3, -0.2e-3])
+def test_residue_read_before_the_kick(kick):
+    result, expected = run(kick=kick)
+    assert [c.time for c in result.conversions] == pytest.approx(expected["times"], abs=1e-15)
+    assert [c.error for c in result.conversions] == pytest.approx(expected["errors"], abs=1e-9)
+    assert result.error == pytest.approx(0.7e-3 - np.mean(ERRORS[2:]), abs=1e-9)
+
+
+@pytest.mark.parametrize("kick", [0.2e-3, -0.2e-3])
+def test_half_level_read_would_take_the_kick(kick):
+    build, expected = residue_bench(LEVELS, ERRORS, kick=kick)
+    wave = parse_wrdata(build.text(ORDER))
+    late = wave.edges("p2e", "fall")
+    taken = wave.at("vres", late[2:]) - np.array(expected["residues"])
+    assert taken == pytest.approx([kick] * 5, abs=1e-9)
+
+
+def test_pair_difference():
+    levels = [0.0, 0.0, 0.5, 0.5, -0.3125, -0.3125, 0.0]
+    errors = [0.0, 0.0, 0.1e-3, 0.13e-3, -0.2e-3, -0.28e-3, 0.0]
+    result, _ = run(levels=levels, errors=errors)
+    assert [index for index, _ in result.pairs] == [1, 3]
+    assert [difference for _, difference in result.pairs] == pytest.approx([0.03e-3, -0.08e-3], abs=1e-9)
+    figures = dict(line.split(" = ") for line in residue.report(result).splitlines() if " = " in line)
+    assert float(figures["pair_mv"]) == pytest.approx(0.08, abs=1e-4)
+    assert figures["pairs"] == "2"
+
+
+@pytest.mark.parametrize("larger_first", [True, False])
+def test_pair_difference_takes_the_worst_in_either_order(larger_first):
+    small, large = [0.2e-3, 0.21e-3], [-0.1e-3, 0.15e-3]
+    first, second = (large, small) if larger_first else (small, large)
+    levels = [0.0, 0.0, 0.5, 0.5, -0.5, -0.5]
+    errors = [0.0, 0.0] + first + second
+    result, _ = run(levels=levels, errors=errors)
+    figures = dict(line.split(" = ") for line in residue.report(result).splitlines() if " = " in line)
+    assert float(figures["pair_mv"]) == pytest.approx(0.25, abs=1e-4)
+
+
+def test_pair_needs_one_decision():
+    levels = [0.0, 0.0, 0.15, 0.15, 0.0]
+    result, _ = run(levels=levels, errors=[0.0] * 5, decisions=[0, 0, 0, 1, 0])
+    assert result.pairs == []
+    assert result.illegal == 0
+
+
+def test_no_pairs_print_no_pair_figure():
+    result, _ = run()
+    assert result.pairs == []
+    assert "pair_mv" not in residue.report(result)
 
 
 def test_high_without_low_fails():
@@ -106,7 +173,7 @@ def test_missing_p2e_edge_fails():
 def test_missing_p1e_edge_fails():
     build, _ = residue_bench(LEVELS, ERRORS)
     build.pulses("p1e", 1.2, [(k * 100 * NS, k * 100 * NS + 45 * NS) for k in range(5)])
-    with pytest.raises(WaveformError, match="no p1e falling edge before the p2e falling edge at 595.050 ns"):
+    with pytest.raises(WaveformError, match="no p1e falling edge before the p2e falling edge at 595.001 ns"):
         residue.extract(parse_wrdata(build.text(ORDER)))
 
 
@@ -131,13 +198,14 @@ def test_command_line(tmp_path, capsys):
     path.write_text(build.text(ORDER))
     assert residue.main([str(path)]) == 0
     lines = capsys.readouterr().out.splitlines()
-    figures = dict(re.fullmatch(r"(\w+) = (\S+)", line).groups() for line in lines[-4:])
-    assert list(figures) == ["error_mv", "offset_mv", "power_mw", "conversions"]
+    figures = dict(re.fullmatch(r"(\w+) = (\S+)", line).groups() for line in lines[-5:])
+    assert list(figures) == ["error_mv", "offset_mv", "power_mw", "conversions", "illegal_decisions"]
     assert float(figures["error_mv"]) == pytest.approx(0.7 - 0.2, abs=1e-4)
     assert float(figures["offset_mv"]) == pytest.approx(0.2, abs=1e-4)
     assert float(figures["power_mw"]) == pytest.approx(2.304, rel=1e-5)
     assert figures["conversions"] == "5"
-    assert len(lines) == 1 + 5 + 4
+    assert figures["illegal_decisions"] == "0"
+    assert len(lines) == 1 + 5 + 5
 
 
 @pytest.mark.parametrize(

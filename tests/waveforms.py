@@ -63,14 +63,16 @@ def decision(vin, vref):
     return 1 if vin > vref / 4 else (-1 if vin < -vref / 4 else 0)
 
 
-def residue_bench(levels, errors, decisions=None, vref=0.5, vdd=1.2, ready_at=240 * NS):
+def residue_bench(levels, errors, decisions=None, vref=0.5, vdd=1.2, ready_at=240 * NS, kick=0.0):
     """A residue run at 10 MS/s with known residue errors.
 
     Each period k samples levels[k] at p1e falling (k * 100 + 45.05 ns) and
-    takes vres at p2e falling (k * 100 + 95.05 ns). vin holds other values
-    at every other edge, and vres is zero outside p2, so a wrong edge reads a
-    wrong value. idd is 5 mA before ready and 1 mA with 3 mA during p2 after,
-    a mean of 1.92 mA over whole periods.
+    reads vres where p2e has fallen to 99% of vdd (k * 100 + 95.001 ns). vin
+    holds other values at every other edge, and vres is zero outside p2, so a
+    wrong edge reads a wrong value. From 95.002 ns vres ramps by kick, reached
+    at the 50% point of p2e (95.05 ns), as a next stage's switch would push it.
+    idd is 5 mA before ready and 1 mA with 3 mA during p2 after, a mean of
+    1.92 mA over whole periods.
     """
     count = len(levels)
     if decisions is None:
@@ -106,7 +108,20 @@ def residue_bench(levels, errors, decisions=None, vref=0.5, vdd=1.2, ready_at=24
         vres_changes += [(start + 49.1 * NS, residue), (start + 99.9 * NS, 0.0)]
         high_changes += [(start + 46 * NS, vdd if d == 1 else 0.0), (start + 99.9 * NS, 0.0)]
         low_changes += [(start + 46 * NS, vdd if d >= 0 else 0.0), (start + 99.9 * NS, 0.0)]
-    build.steps("vres", vres_changes)
+    if kick:
+        corners = [(0.0, 0.0)]
+        for start, residue in zip(starts, residues):
+            corners += [
+                (start + 49 * NS, 0.0),
+                (start + 49.1 * NS, residue),
+                (start + 95.002 * NS, residue),
+                (start + 95.05 * NS, residue + kick),
+                (start + 99.9 * NS, residue + kick),
+                (start + 100 * NS, 0.0),
+            ]
+        build.add("vres", corners)
+    else:
+        build.steps("vres", vres_changes)
     build.steps("dhi", high_changes)
     build.steps("dlo", low_changes)
 
@@ -117,9 +132,9 @@ def residue_bench(levels, errors, decisions=None, vref=0.5, vdd=1.2, ready_at=24
             idd_changes += [(start + 49 * NS, 3e-3), (start + 95 * NS, 1e-3)]
     build.steps("idd", idd_changes, initial=5e-3)
 
-    judged = [k for k in range(count) if starts[k] + 95.05 * NS > ready_at + 0.05 * NS]
+    judged = [k for k in range(count) if starts[k] + 95.001 * NS > ready_at + 0.05 * NS]
     expected = {
-        "times": [starts[k] + 95.05 * NS for k in judged],
+        "times": [starts[k] + 95.001 * NS for k in judged],
         "vin": [levels[k] for k in judged],
         "decisions": [decisions[k] for k in judged],
         "residues": [residues[k] for k in judged],
