@@ -5,8 +5,9 @@ V {}
 S {}
 E {}
 T {Flip-around network, Cs = Cf = 0.6 pF a side} -1000 -1160 0 0 0.6 0.6 {}
-T {Sifp: input to Cf, 1.4 kohm worst at ss_cold} -2190 -90 0 0 0.2 0.2 {}
-T {Sisp: input to Cs, 1.4 kohm worst at ss_cold} -2190 210 0 0 0.2 0.2 {}
+T {Sifp: input to Cf, RON_IN worst at ss_cold} -2190 -90 0 0 0.2 0.2 {}
+T {Wide, so the sides differ less in resistance while the top plates settle} -2190 -70 0 0 0.2 0.2 {}
+T {Sisp: input to Cs, as Sifp} -2190 210 0 0 0.2 0.2 {}
 T {Sfp: in the amplify loop, 0.68 kohm worst at ss_cold} -1790 -440 0 0 0.2 0.2 {}
 T {Cfp: 0.6 pF, matched to Csp} -680 -200 0 0 0.2 0.2 {}
 T {Csp: 0.6 pF, 20 um square} -680 400 0 0 0.2 0.2 {}
@@ -281,14 +282,14 @@ N 800 300 1100 300 {}
 N 300 0 300 50 {}
 N -1200 -700 -260 -700 {}
 N 200 -700 260 -700 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -2300 -150 2 0 {name=Sifpn l=0.45u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -2100 -150 0 0 {name=Sifpp l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2300 -150 2 0 {name=Sifpn l=0.45u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2100 -150 0 0 {name=Sifpp l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -2280 -150 0 1 {name=l1 sig_type=std_logic lab=p1}
 C {lab_pin.sym} -2120 -150 0 0 {name=l2 sig_type=std_logic lab=p1b}
 C {lab_pin.sym} -2380 -150 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -2020 -150 0 1 {name=l4 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -2300 150 0 1 {name=Sispn l=0.45u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -2100 150 2 1 {name=Sispp l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2300 150 0 1 {name=Sispn l=0.45u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2100 150 2 1 {name=Sispp l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -2280 150 0 1 {name=l5 sig_type=std_logic lab=p1}
 C {lab_pin.sym} -2120 150 0 0 {name=l6 sig_type=std_logic lab=p1b}
 C {lab_pin.sym} -2380 150 0 0 {name=l7 sig_type=std_logic lab=vss}
@@ -337,14 +338,14 @@ C {sg13g2_pr/cap_cpara.sym} -1100 220 2 0 {name=Cw_bsp model=cparasitic C=15f sp
 C {lab_pin.sym} -1100 190 0 0 {name=l33 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} -420 100 0 0 {name=Cw_sump model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} -420 130 0 0 {name=l34 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -150 2 1 {name=Sifnn l=0.45u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -150 0 1 {name=Sifnp l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -150 2 1 {name=Sifnn l=0.45u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -150 0 1 {name=Sifnp l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2280 -150 0 0 {name=l35 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 2120 -150 0 1 {name=l36 sig_type=std_logic lab=p1b}
 C {lab_pin.sym} 2380 -150 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 -150 0 0 {name=l38 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 150 0 0 {name=Sisnn l=0.45u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 150 2 0 {name=Sisnp l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 150 0 0 {name=Sisnn l=0.45u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 150 2 0 {name=Sisnp l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2280 150 0 0 {name=l39 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 2120 150 0 1 {name=l40 sig_type=std_logic lab=p1b}
 C {lab_pin.sym} 2380 150 0 1 {name=l41 sig_type=std_logic lab=vss}
