@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Flip-around network, Cs = Cf = 0.6 pF a side} -1000 -1160 0 0 0.6 0.6 {}
-T {Sifp: input to Cf, RON_IN worst at ss_cold} -2190 -90 0 0 0.2 0.2 {}
+T {Sifp: input to Cf, 0.68 kohm worst at ss_cold} -2190 -90 0 0 0.2 0.2 {}
 T {Wide, so the sides differ less in resistance while the top plates settle} -2190 -70 0 0 0.2 0.2 {}
 T {Sisp: input to Cs, as Sifp} -2190 210 0 0 0.2 0.2 {}
 T {Sfp: in the amplify loop, 0.68 kohm worst at ss_cold} -1790 -440 0 0 0.2 0.2 {}
