@@ -74,7 +74,7 @@ Switches at ss_cold over node voltages of 0.35 to 0.85 V (`make ron-sweep`):
 
 | Switch | Limit (ohm) | Worst (ohm) |
 |---|---|---|
-| input sampling | 3000 | 1365 |
+| input sampling | 3000 | 682 |
 | top-plate sampling | 3000 | 909 |
 | feedback | 1000 | 682 |
 | vcm DAC | 1000 | 682 |
@@ -83,7 +83,7 @@ Switches at ss_cold over node voltages of 0.35 to 0.85 V (`make ron-sweep`):
 | next-stage input, sampling | 3000 | 2910 |
 | next-stage top plate | 3000 | 1888 |
 
-The whole sampling path settles a full-scale step with a time constant of 2.1 ns at ss_cold, against 4.2 ns allowed.
+The whole sampling path settles a full-scale step with a time constant of 1.70 ns at ss_cold, against 4.2 ns allowed. These switch figures come from `make ron-sweep` on the schematic after the input switches were doubled in width.
 
 At reltol = 1e-5, ten times tighter than the sign-off runs (`make reltol-check`, residue and offset at tt), the residue error moved from 0.3742 to 0.3730 mV, no single conversion's error moved by more than 8.4 uV, and none of the 30 offset samples moved. The residue run took 366 s there, against 233 s.
 
@@ -128,7 +128,8 @@ Each bench in `benches/` is a plain ngspice deck that says in its first lines ho
 
 | Bench | What it runs |
 |---|---|
-| `residue` | the stage at 10 MS/s: full-scale steps both ways, then the mid-code levels, judged after ready; `extract.residue` reads the output at each falling edge of p2e |
+| `residue` | the stage at 10 MS/s: full-scale steps both ways, every mid-code level twice in a row, then four drawn levels twice each, judged after ready; `extract.residue` reads the output where p2e has fallen to 99% of vdd, and prints the largest difference between back-to-back conversions of one level and the count of decisions outside the thresholds' margin |
+| `residue_mismatch` | a short residue run (+-0.5, +-0.3125 and 0 V once each) under fixed-seed mismatch, five samples at tt |
 | `startup` | en pulses of 0.2, 1 and 50 ns, a wake dropped mid-count, then en rises for good; `extract.startup` times the first residue after ready, the ibias current averaged over a clock period, and the output common mode |
 | `powerdown` | en low with the clock running, vdd pin and the ibias source metered together |
 | `ota_gain` | ota_core in closed loop across +-0.5 V output, least incremental gain, Vds - Vdsat of every device |
@@ -137,6 +138,8 @@ Each bench in `benches/` is a plain ngspice deck that says in its first lines ho
 | `noise` | .noise of the amplify phase at the real feedback factor plus the sampled kT/C, an estimate because ngspice has no periodic noise analysis |
 | `thresholds` | both comparators bisected on their own inputs, and their decision time |
 | `switch_ron` | on-resistance of every switch across the node range, and the sampling time constant (outside CI) |
+
+The input levels of both residue benches are written by `benches/residue_levels.py` into `benches/residue_levels.spice` and `benches/residue_mismatch_levels.spice`, which are committed beside it. The drawn levels come from a fixed seed and stay at least 60 mV from either threshold, so exactly one decision is legal for each. Rerun the script after you change a level.
 
 ## Design documents
 
