@@ -53,12 +53,15 @@ def deck_lines(levels, title):
     return "\n".join(lines)
 
 
-def main():
-    outputs = {
+def outputs():
+    return {
         "residue_levels.spice": (sequence(), "Residue bench input levels"),
         "residue_mismatch_levels.spice": (MISMATCH, "Mismatch residue bench input levels"),
     }
-    for name, (levels, title) in outputs.items():
+
+
+def main():
+    for name, (levels, title) in outputs().items():
         print(f"residue_levels: writing {name}, {len(levels)} levels")
         (HERE / name).write_text(deck_lines(levels, title))
 
