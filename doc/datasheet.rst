@@ -3,7 +3,7 @@ firmdac datasheet
 
 firmdac is the first stage of a 10-bit, 10 MS/s pipelined ADC on IHP SG13G2. Each conversion samples the differential input on a bottom-plate flip-around network, decides D = -1, 0 or +1 with two comparators at +-Vref/4, and amplifies the residue 2Vin - D*Vref onto its outputs during the second half of the period. The next stage samples that residue on the falling edge of p2e. Between bursts you can pull en low, and the stage then draws less than 10 uA with the clock still running.
 
-Every figure on this page comes from the schematic, with junction areas and estimated wire loads, in the sign-off run of ``signoff/firmdac.toml`` made by ``.ci/run`` on a clean clone on 2026-12-25. No layout has been extracted yet.
+Every figure on this page comes from the schematic, with junction areas and estimated wire loads. The residue, power, power-down and start-up figures come from ``signoff sim`` runs of the ``residue``, ``powerdown`` and ``startup`` benches made one corner at a time after the input switches were widened and p1e was held on in power-down. The other figures come from the sign-off run of ``signoff/firmdac.toml`` made by ``.ci/run`` on a clean clone on 2026-12-25. No layout has been extracted yet.
 
 Operating conditions
 --------------------
@@ -42,7 +42,7 @@ Pins
      - differential input
    * - voutp, voutn
      - out
-     - residue, +-0.5 V differential, valid at the falling edge of p2e
+     - residue, +-0.5 V differential, valid as p2e starts to fall
    * - vrefp, vrefn, vcm
      - in
      - references and common mode
@@ -90,10 +90,12 @@ One conversion takes 100 ns, counted from the rising edge of clk.
 
 d_hi and d_lo change about 0.9 ns after each falling edge of p1e at tt and hold until the next one.
 
+The residue is judged where p2e has fallen to 99% of vdd. As soon as p2e leaves vdd, the next stage's top-plate switch starts to push its channel charge onto the outputs. In the tt residue run the outputs had moved by at most 7 uV at the 99% point, against 102 uV at 90% and 294 uV at 50%, compared with 2 ns before the edge. That kick belongs to the next stage's own sampling error.
+
 Power-down and wake-up
 ----------------------
 
-While en is low the bias opens the ibias path, the phase buffers are held, and the stage draws 9.05 uA at ff_hot (fast, 1.26 V, 100 C) with the clock running, ibias source included.
+While en is low the bias opens the ibias path and the phase buffers are held, with p1e high so that the top-plate switches tie the OTA inputs to vcmi, which the bias pulls low. The stage then draws 4.13 uA at ff_hot (fast, 1.26 V, 100 C) with the clock running, ibias source included.
 
 en is synchronised to clk in two cycles, and its synchronised copy powers the bias and the phase buffers. The sequencer then holds the common-mode sense in reset for three more cycles and the comparators off for two after that, enables the comparators, and raises ready one cycle later. A low pulse on en of any length restarts the whole count, because every flop of the sequencer is cleared by en itself. Take residues only while ready is high. The first one comes 875 ns after en rises, at every corner.
 
