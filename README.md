@@ -42,23 +42,25 @@ Every schematic in `cells/` is drawn in xschem and is the source that you edit, 
 
 ## Results
 
-Every figure below is from the schematic with junction areas and estimated wire loads, not from an extracted layout. The corner figures come from `signoff run signoff/firmdac.toml` in a run of `.ci/run` on a clean clone on 2026-12-25; the switch and reltol figures from `make ron-sweep` and `make reltol-check` the same day.
+Every figure below is from the schematic with junction areas and estimated wire loads, not from an extracted layout. The residue, start-up, power and power-down figures come from `signoff sim` runs of their benches, one corner at a time, after the input switches were widened and p1e was held on in power-down. The other corner figures come from `signoff run signoff/firmdac.toml` in a run of `.ci/run` on a clean clone on 2026-12-25.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| residue error, common offset removed (mV) | at most 0.6 | 0.374 | 0.422 | **0.877** | 0.587 |
+| residue error, common offset removed (mV) | at most 0.6 | **0.682** | **0.732** | **1.038** | **0.842** |
 | OTA DC gain over +-0.5 V (dB) | at least 72 | 79.3 | 78.8 | 74.4 | 77.2 |
 | differential phase margin (deg) | at least 60 | 77.1 | 77.0 | 78.3 | 77.2 |
 | common-mode phase margin (deg) | at least 45 | 84.3 | 83.2 | 87.3 | 83.7 |
 | OTA input offset sigma, 30 seeds (mV) | at most 2 | 1.11 | | | |
 | enable to the first residue after ready, within 1 mV (ns) | at most 1000 | 875 | 875 | 875 | 875 |
-| enable to bias current within 1% (ns) | at most 1000 | 280 | 281 | 281 | 280 |
-| enable to output common mode within 1 mV (ns) | at most 1000 | 875 | 975 | **1075** | 875 |
-| power-down current (uA) | at most 10 | | | | 9.05 |
-| power at 10 MS/s (mW) | at most 3.6 | 1.09 | | | |
+| enable to bias current within 1% (ns) | at most 1000 | 281 | 281 | 281 | 280 |
+| enable to output common mode within 1 mV (ns) | at most 1000 | 875 | 875 | 875 | 875 |
+| power-down current (uA) | at most 10 | | | | 4.13 |
+| power at 10 MS/s (mW) | at most 3.6 | 1.31 | | | |
 | output noise, stretch (uV rms) | at most 300 | **396** | **390** | **448** | **464** |
 
-Bold figures miss their limit. Empty cells belong to rows that the specification sets at one corner only. The rows that are not built yet (the model, the sequencer's benches and flow) and every figure still missed are listed in `signoff/pending`, which CI prints.
+Bold figures miss their limit. Empty cells belong to rows that the specification sets at one corner only. At ff_hot_low the residue error is 0.982 mV, and start-up takes 875 ns for the residue and the common mode.
+
+The residue misses at every corner because the sampled charge remembers the previous residue: two conversions of one level in a row differ by 1.06 to 1.44 mV. During p1 the output reset shorts the outputs, the Miller capacitors then push the previous residue into the OTA's first-stage outputs, and those nodes, which nothing resets, still hold it when the top plates open. It reaches the summing nodes through the input pair's drain voltage and gate-drain capacitance. The rows that are not built yet (the model, the sequencer's benches and flow) and every figure still missed are listed in `signoff/pending`, which CI prints.
 
 Rows of the project's own, from the same run:
 
