@@ -114,8 +114,8 @@ Characteristics
      - Worst corner
      - Limit
    * - Residue error, common offset removed
-     - 0.374 mV
-     - 0.877 mV at ss_hot (missed)
+     - 0.682 mV (missed)
+     - 1.038 mV at ss_hot (missed)
      - 0.6 mV
    * - OTA DC gain over +-0.5 V output
      - 79.3 dB
@@ -138,7 +138,7 @@ Characteristics
      -
      - 2 mV
    * - Comparator thresholds
-     - +124.5 and -124.5 mV
+     - +124.5 and -123.9 mV
      - +125.1 mV at ss_hot
      - 125 +- 25 mV
    * - Threshold error under mismatch, 10 seeds
@@ -150,20 +150,20 @@ Characteristics
      - 875 ns
      - 1000 ns
    * - Enable to bias current within 1%
-     - 280 ns
+     - 281 ns
      - 281 ns at ss_hot
      - 1000 ns
    * - Enable to output common mode within 1 mV
      - 875 ns
-     - 1075 ns at ss_hot (missed)
+     - 875 ns
      - 1000 ns
    * - Power at 10 MS/s
-     - 1.09 mW
+     - 1.31 mW
      -
      - 3.6 mW
    * - Power-down current
      -
-     - 9.05 uA at ff_hot
+     - 4.13 uA at ff_hot
      - 10 uA
    * - Output noise, estimate
      - 396 uV rms
@@ -174,4 +174,4 @@ The bias current is the ibias pin current averaged over one clock period, becaus
 
 .. image:: residue_tt.png
 
-The residue run above converts full-scale steps in both directions first, which shows any memory of the previous sample, and then the mid-code levels of -0.3125, 0 and +0.3125 V. The plots are written by ``scripts/plots.py`` from the waveforms of the sign-off run.
+The residue run above converts full-scale steps in both directions first, which shows any memory of the previous sample, and then the mid-code levels of -0.3125, 0 and +0.3125 V. The plot comes from the earlier five-level run. The current run converts every level twice in a row and adds four drawn levels, and its pairs differ by up to 1.44 mV because the stage remembers the previous residue. The plots are written by ``scripts/plots.py`` from the waveforms of the sign-off run.

@@ -62,15 +62,19 @@ Bold figures miss their limit. Empty cells belong to rows that the specification
 
 The residue misses at every corner because the sampled charge remembers the previous residue: two conversions of one level in a row differ by 1.06 to 1.44 mV. During p1 the output reset shorts the outputs, the Miller capacitors then push the previous residue into the OTA's first-stage outputs, and those nodes, which nothing resets, still hold it when the top plates open. It reaches the summing nodes through the input pair's drain voltage and gate-drain capacitance. The rows that are not built yet (the model, the sequencer's benches and flow) and every figure still missed are listed in `signoff/pending`, which CI prints.
 
-Rows of the project's own, from the same run:
+Rows of the project's own. The threshold rows come from the clean-clone run, except that the tt figures were rerun with `signoff sim` after the input switches were widened. The start-up rows come from the `signoff sim` runs at each corner, and the residue rows from the residue runs above.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | upper comparator threshold (mV) | 100 to 150 | 124.5 | tt |
-| lower comparator threshold (mV) | -150 to -100 | -124.5 | every corner |
-| threshold error under mismatch, 10 seeds (mV) | at most 25 | 11.8 | tt, seed 2 |
+| lower comparator threshold (mV) | -150 to -100 | -123.9 | tt |
+| threshold error under mismatch, 10 seeds (mV) | at most 25 | 11.8 | tt, seed 1 |
 | ready during runt en pulses (V) | at most 0.3 | 0.003 | ff_hot |
 | residues after ready more than 1 mV off | 0 | 0 | every corner |
+| difference between back-to-back conversions of one level (mV) | at most 0.05 | **1.438** | ss_hot |
+| decisions outside the thresholds' 50 mV margin, residue run | 0 | 0 | every corner |
+| residue error under mismatch, 5 seeds (mV) | at most 0.6 | **0.704** | tt, seed 4 |
+| decisions outside the thresholds' 50 mV margin, 5 seeds | 0 | 0 | tt |
 
 Switches at ss_cold over node voltages of 0.35 to 0.85 V (`make ron-sweep`):
 
@@ -87,7 +91,7 @@ Switches at ss_cold over node voltages of 0.35 to 0.85 V (`make ron-sweep`):
 
 The whole sampling path settles a full-scale step with a time constant of 1.70 ns at ss_cold, against 4.2 ns allowed. These switch figures come from `make ron-sweep` on the schematic after the input switches were doubled in width.
 
-At reltol = 1e-5, ten times tighter than the sign-off runs (`make reltol-check`, residue and offset at tt), the residue error moved from 0.3742 to 0.3730 mV, no single conversion's error moved by more than 8.4 uV, and none of the 30 offset samples moved. The residue run took 366 s there, against 233 s.
+At reltol = 1e-5, ten times tighter than the sign-off runs (`signoff sim sweeps/reltol.toml residue --corner tt`, on the schematic after the sampling changes), the residue error moved from 0.6822 to 0.6786 mV and the largest back-to-back difference from 1.1153 to 1.1165 mV. No single conversion's error moved by more than 5.2 uV, and no pair difference by more than 2.8 uV. The residue run took 736 s there, against 397 s. In the earlier run of `make reltol-check`, on 2026-12-25 before these changes, none of the 30 offset samples moved.
 
 ## Getting started
 
@@ -105,24 +109,25 @@ Run the tests:
 make test
 ```
 
-`make signoff` runs every row at every corner, which takes about 46 CPU-minutes. `.ci/run` installs what CI needs, builds everything, runs the tests and the sign-off, and prints `signoff/pending`.
+`make signoff` runs every row at every corner, which takes about 90 CPU-minutes. `.ci/run` installs what CI needs, builds everything, runs the tests and the sign-off, and prints `signoff/pending`.
 
 ## CPU time
 
-Each ngspice run is single-threaded. The times are wall-clock seconds of each run at tt (powerdown at ff_hot) during the `.ci/run` run named under Results, which ran eight runs at a time on eight cores, at reltol = 1e-4.
+Each ngspice run is single-threaded. The times are wall-clock seconds of each run at tt (powerdown at ff_hot) during the `.ci/run` run named under Results, which ran eight runs at a time on eight cores, at reltol = 1e-4. The `residue`, `residue_mismatch`, `startup` and `powerdown` times come from the `signoff sim` runs named under Results, made with four to eight runs at a time on the same eight cores.
 
 | Bench | Runs | Seconds a run |
 |---|---|---|
-| `residue` | one a corner | 215 |
-| `startup` | one a corner | 198 |
+| `residue` | one a corner | 372 to 418 |
+| `residue_mismatch` | five seeds at tt | 176 |
+| `startup` | one a corner | 228 to 252 |
 | `thresholds` | one a corner, ten seeds at tt | 79 |
-| `powerdown` | ff_hot | 17 |
+| `powerdown` | ff_hot | 23 |
 | `ota_gain` | one a corner | 10 |
 | `noise` | one a corner | 3 |
 | `loop` | one a corner | 2 |
 | `offset` | thirty seeds at tt | 1 |
 
-The whole sign-off took 6 min 12 s of wall-clock time and 46 CPU-minutes.
+The whole sign-off took 6 min 12 s of wall-clock time and 46 CPU-minutes at four corners in that run. With the fifth corner, the longer residue run and the mismatch run, the bench times above add up to about 90 CPU-minutes, an estimate that no whole run has confirmed yet.
 
 ## Benches
 
