@@ -42,39 +42,45 @@ Every schematic in `cells/` is drawn in xschem and is the source that you edit, 
 
 ## Results
 
-Every figure below is from the schematic with junction areas and estimated wire loads, not from an extracted layout. The corner figures come from `signoff run signoff/firmdac.toml` in a run of `.ci/run` on a clean clone on 2026-12-25; the switch and reltol figures from `make ron-sweep` and `make reltol-check` the same day.
+Every figure below is from the schematic with junction areas and estimated wire loads, not from an extracted layout. The residue, start-up, power and power-down figures come from `signoff sim` runs of their benches, one corner at a time, after the input switches were widened and p1e was held on in power-down. The other corner figures come from `signoff run signoff/firmdac.toml` in a run of `.ci/run` on a clean clone on 2026-12-25.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| residue error, common offset removed (mV) | at most 0.6 | 0.374 | 0.422 | **0.877** | 0.587 |
+| residue error, common offset removed (mV) | at most 0.6 | **0.682** | **0.732** | **1.038** | **0.842** |
 | OTA DC gain over +-0.5 V (dB) | at least 72 | 79.3 | 78.8 | 74.4 | 77.2 |
 | differential phase margin (deg) | at least 60 | 77.1 | 77.0 | 78.3 | 77.2 |
 | common-mode phase margin (deg) | at least 45 | 84.3 | 83.2 | 87.3 | 83.7 |
 | OTA input offset sigma, 30 seeds (mV) | at most 2 | 1.11 | | | |
 | enable to the first residue after ready, within 1 mV (ns) | at most 1000 | 875 | 875 | 875 | 875 |
-| enable to bias current within 1% (ns) | at most 1000 | 280 | 281 | 281 | 280 |
-| enable to output common mode within 1 mV (ns) | at most 1000 | 875 | 975 | **1075** | 875 |
-| power-down current (uA) | at most 10 | | | | 9.05 |
-| power at 10 MS/s (mW) | at most 3.6 | 1.09 | | | |
+| enable to bias current within 1% (ns) | at most 1000 | 281 | 281 | 281 | 280 |
+| enable to output common mode within 1 mV (ns) | at most 1000 | 875 | 875 | 875 | 875 |
+| power-down current (uA) | at most 10 | | | | 4.13 |
+| power at 10 MS/s (mW) | at most 3.6 | 1.31 | | | |
 | output noise, stretch (uV rms) | at most 300 | **396** | **390** | **448** | **464** |
 
-Bold figures miss their limit. Empty cells belong to rows that the specification sets at one corner only. The rows that are not built yet (the model, the sequencer's benches and flow) and every figure still missed are listed in `signoff/pending`, which CI prints.
+Bold figures miss their limit. Empty cells belong to rows that the specification sets at one corner only. At ff_hot_low the residue error is 0.982 mV, and start-up takes 875 ns for the residue and the common mode.
 
-Rows of the project's own, from the same run:
+The residue misses at every corner because the sampled charge remembers the previous residue: two conversions of one level in a row differ by 1.06 to 1.44 mV. During p1 the output reset shorts the outputs, the Miller capacitors then push the previous residue into the OTA's first-stage outputs, and those nodes, which nothing resets, still hold it when the top plates open. It reaches the summing nodes through the input pair's drain voltage and gate-drain capacitance. The rows that are not built yet (the model, the sequencer's benches and flow) and every figure still missed are listed in `signoff/pending`, which CI prints.
+
+Rows of the project's own. The threshold rows come from the clean-clone run, except that the tt figures were rerun with `signoff sim` after the input switches were widened. The start-up rows come from the `signoff sim` runs at each corner, and the residue rows from the residue runs above.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | upper comparator threshold (mV) | 100 to 150 | 124.5 | tt |
-| lower comparator threshold (mV) | -150 to -100 | -124.5 | every corner |
-| threshold error under mismatch, 10 seeds (mV) | at most 25 | 11.8 | tt, seed 2 |
+| lower comparator threshold (mV) | -150 to -100 | -123.9 | tt |
+| threshold error under mismatch, 10 seeds (mV) | at most 25 | 11.8 | tt, seed 1 |
 | ready during runt en pulses (V) | at most 0.3 | 0.003 | ff_hot |
 | residues after ready more than 1 mV off | 0 | 0 | every corner |
+| difference between back-to-back conversions of one level (mV) | at most 0.05 | **1.438** | ss_hot |
+| decisions outside the thresholds' 50 mV margin, residue run | 0 | 0 | every corner |
+| residue error under mismatch, 5 seeds (mV) | at most 0.6 | **0.704** | tt, seed 4 |
+| decisions outside the thresholds' 50 mV margin, 5 seeds | 0 | 0 | tt |
 
 Switches at ss_cold over node voltages of 0.35 to 0.85 V (`make ron-sweep`):
 
 | Switch | Limit (ohm) | Worst (ohm) |
 |---|---|---|
-| input sampling | 3000 | 1365 |
+| input sampling | 3000 | 682 |
 | top-plate sampling | 3000 | 909 |
 | feedback | 1000 | 682 |
 | vcm DAC | 1000 | 682 |
@@ -83,9 +89,9 @@ Switches at ss_cold over node voltages of 0.35 to 0.85 V (`make ron-sweep`):
 | next-stage input, sampling | 3000 | 2910 |
 | next-stage top plate | 3000 | 1888 |
 
-The whole sampling path settles a full-scale step with a time constant of 2.1 ns at ss_cold, against 4.2 ns allowed.
+The whole sampling path settles a full-scale step with a time constant of 1.70 ns at ss_cold, against 4.2 ns allowed. These switch figures come from `make ron-sweep` on the schematic after the input switches were doubled in width.
 
-At reltol = 1e-5, ten times tighter than the sign-off runs (`make reltol-check`, residue and offset at tt), the residue error moved from 0.3742 to 0.3730 mV, no single conversion's error moved by more than 8.4 uV, and none of the 30 offset samples moved. The residue run took 366 s there, against 233 s.
+At reltol = 1e-5, ten times tighter than the sign-off runs (`signoff sim sweeps/reltol.toml residue --corner tt`, on the schematic after the sampling changes), the residue error moved from 0.6822 to 0.6786 mV and the largest back-to-back difference from 1.1153 to 1.1165 mV. No single conversion's error moved by more than 5.2 uV, and no pair difference by more than 2.8 uV. The residue run took 736 s there, against 397 s. In the earlier run of `make reltol-check`, on 2026-12-25 before these changes, none of the 30 offset samples moved.
 
 ## Getting started
 
@@ -103,24 +109,25 @@ Run the tests:
 make test
 ```
 
-`make signoff` runs every row at every corner, which takes about 46 CPU-minutes. `.ci/run` installs what CI needs, builds everything, runs the tests and the sign-off, and prints `signoff/pending`.
+`make signoff` runs every row at every corner, which takes about 90 CPU-minutes. `.ci/run` installs what CI needs, builds everything, runs the tests and the sign-off, and prints `signoff/pending`.
 
 ## CPU time
 
-Each ngspice run is single-threaded. The times are wall-clock seconds of each run at tt (powerdown at ff_hot) during the `.ci/run` run named under Results, which ran eight runs at a time on eight cores, at reltol = 1e-4.
+Each ngspice run is single-threaded. The times are wall-clock seconds of each run at tt (powerdown at ff_hot) during the `.ci/run` run named under Results, which ran eight runs at a time on eight cores, at reltol = 1e-4. The `residue`, `residue_mismatch`, `startup` and `powerdown` times come from the `signoff sim` runs named under Results, made with four to eight runs at a time on the same eight cores.
 
 | Bench | Runs | Seconds a run |
 |---|---|---|
-| `residue` | one a corner | 215 |
-| `startup` | one a corner | 198 |
+| `residue` | one a corner | 372 to 418 |
+| `residue_mismatch` | five seeds at tt | 176 |
+| `startup` | one a corner | 228 to 252 |
 | `thresholds` | one a corner, ten seeds at tt | 79 |
-| `powerdown` | ff_hot | 17 |
+| `powerdown` | ff_hot | 23 |
 | `ota_gain` | one a corner | 10 |
 | `noise` | one a corner | 3 |
 | `loop` | one a corner | 2 |
 | `offset` | thirty seeds at tt | 1 |
 
-The whole sign-off took 6 min 12 s of wall-clock time and 46 CPU-minutes.
+The whole sign-off took 6 min 12 s of wall-clock time and 46 CPU-minutes at four corners in that run. With the fifth corner, the longer residue run and the mismatch run, the bench times above add up to about 90 CPU-minutes, an estimate that no whole run has confirmed yet.
 
 ## Benches
 
@@ -128,7 +135,8 @@ Each bench in `benches/` is a plain ngspice deck that says in its first lines ho
 
 | Bench | What it runs |
 |---|---|
-| `residue` | the stage at 10 MS/s: full-scale steps both ways, then the mid-code levels, judged after ready; `extract.residue` reads the output at each falling edge of p2e |
+| `residue` | the stage at 10 MS/s: full-scale steps both ways, every mid-code level twice in a row, then four drawn levels twice each, judged after ready; `extract.residue` reads the output where p2e has fallen to 99% of vdd, and prints the largest difference between back-to-back conversions of one level and the count of decisions outside the thresholds' margin |
+| `residue_mismatch` | a short residue run (+-0.5, +-0.3125 and 0 V once each) under fixed-seed mismatch, five samples at tt |
 | `startup` | en pulses of 0.2, 1 and 50 ns, a wake dropped mid-count, then en rises for good; `extract.startup` times the first residue after ready, the ibias current averaged over a clock period, and the output common mode |
 | `powerdown` | en low with the clock running, vdd pin and the ibias source metered together |
 | `ota_gain` | ota_core in closed loop across +-0.5 V output, least incremental gain, Vds - Vdsat of every device |
@@ -137,6 +145,8 @@ Each bench in `benches/` is a plain ngspice deck that says in its first lines ho
 | `noise` | .noise of the amplify phase at the real feedback factor plus the sampled kT/C, an estimate because ngspice has no periodic noise analysis |
 | `thresholds` | both comparators bisected on their own inputs, and their decision time |
 | `switch_ron` | on-resistance of every switch across the node range, and the sampling time constant (outside CI) |
+
+The input levels of both residue benches are written by `benches/residue_levels.py` into `benches/residue_levels.spice` and `benches/residue_mismatch_levels.spice`, which are committed beside it. The drawn levels come from a fixed seed and stay at least 60 mV from either threshold, so exactly one decision is legal for each. Rerun the script after you change a level.
 
 ## Design documents
 
