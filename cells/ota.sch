@@ -64,6 +64,17 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 100 -160 0 1 {name=Mkb l=0.13u w=1u ng=1 m=1 mode
 T {matches Mka} 60 -120 0 1 0.2 0.2 {}
 C {lab_pin.sym} 120 -160 0 0 {name=l29 sig_type=std_logic lab=en}
 C {ipin.sym} 300 80 0 1 {name=p30 lab=inn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -250 1 0 {name=Ro1p l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -60 1 0 {name=Ro1n l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Ro1n, Ro1p: join o1a and o1b in p1, so no residue carries into the sample} 40 -90 0 0 0.2 0.2 {}
+C {lab_pin.sym} -30 -230 0 0 {name=l51 sig_type=std_logic lab=o1a}
+C {lab_pin.sym} 30 -230 0 1 {name=l52 sig_type=std_logic lab=o1b}
+C {lab_pin.sym} 0 -270 3 0 {name=l53 sig_type=std_logic lab=p1b}
+C {lab_pin.sym} 0 -230 1 0 {name=l54 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -30 -40 0 0 {name=l55 sig_type=std_logic lab=o1a}
+C {lab_pin.sym} 30 -40 0 1 {name=l56 sig_type=std_logic lab=o1b}
+C {lab_pin.sym} 0 -80 3 0 {name=l57 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 0 -40 1 0 {name=l58 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=M0 l=1u w=320u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {M0: 128 uA, weak inversion for a 145 mV Vdsat hot} 40 280 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 150 0 1 {name=l35 sig_type=std_logic lab=tail}
@@ -82,6 +93,10 @@ C {ipin.sym} -900 -460 0 0 {name=p47 lab=vbn2}
 C {lab_pin.sym} -860 -460 0 0 {name=l48 sig_type=std_logic lab=vbn2}
 C {ipin.sym} -900 -440 0 0 {name=p49 lab=en}
 C {lab_pin.sym} -860 -440 0 0 {name=l50 sig_type=std_logic lab=en}
+C {ipin.sym} -900 -420 0 0 {name=p59 lab=p1}
+C {lab_pin.sym} -860 -420 0 0 {name=l60 sig_type=std_logic lab=p1}
+C {ipin.sym} -900 -400 0 0 {name=p61 lab=p1b}
+C {lab_pin.sym} -860 -400 0 0 {name=l62 sig_type=std_logic lab=p1b}
 N -180 -420 -180 -370 {}
 N -180 -370 -180 -340 {}
 N -180 -310 -180 -280 {lab=ya}
@@ -172,3 +187,5 @@ N -900 -500 -860 -500 {}
 N -900 -480 -860 -480 {}
 N -900 -460 -860 -460 {}
 N -900 -440 -860 -440 {}
+N -900 -420 -860 -420 {}
+N -900 -400 -860 -400 {}

@@ -8,7 +8,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 0 -10 160 -10 160 180 0 180 0 -10 {}
+P 4 5 0 -10 160 -10 160 220 0 220 0 -10 {}
 L 4 -20 10 0 10 {}
 B 5 -22.5 7.5 -17.5 12.5 {name=inp dir=in}
 T {inp} 5 4 0 0 0.15 0.15 {}
@@ -45,5 +45,11 @@ T {vdd} 155 44 0 1 0.15 0.15 {}
 L 4 160 70 180 70 {}
 B 5 177.5 67.5 182.5 72.5 {name=vss dir=inout}
 T {vss} 155 64 0 1 0.15 0.15 {}
+L 4 -20 170 0 170 {}
+B 5 -22.5 167.5 -17.5 172.5 {name=p1 dir=in}
+T {p1} 5 164 0 0 0.15 0.15 {}
+L 4 -20 190 0 190 {}
+B 5 -22.5 187.5 -17.5 192.5 {name=p1b dir=in}
+T {p1b} 5 184 0 0 0.15 0.15 {}
 T {@symname} 0 -30 0 0 0.2 0.2 {}
-T {@name} 0 185 0 0 0.2 0.2 {}
+T {@name} 0 225 0 0 0.2 0.2 {}

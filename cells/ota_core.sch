@@ -19,6 +19,8 @@ C {lab_pin.sym} 220 10 0 1 {name=l9 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 220 30 0 1 {name=l10 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 220 50 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 70 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -60 170 0 0 {name=l70 sig_type=std_logic lab=p1}
+C {lab_pin.sym} -60 190 0 0 {name=l71 sig_type=std_logic lab=p1b}
 C {cmfb.sym} 0 300 0 0 {name=xcmfb}
 C {lab_pin.sym} -60 310 0 0 {name=l13 sig_type=std_logic lab=senp}
 C {lab_pin.sym} -60 330 0 0 {name=l14 sig_type=std_logic lab=senn}
@@ -130,3 +132,5 @@ N -500 260 -460 260 {}
 N -500 280 -460 280 {}
 N -500 300 -460 300 {}
 N -500 320 -460 320 {}
+N -60 170 -20 170 {}
+N -60 190 -20 190 {}
