@@ -15,6 +15,7 @@ array set size {
     load   {8 0.5 16}
     driver {5 0.75 44}
     sink   {6 2 16}
+    reset  {4 0.13 2}
 }
 
 # Size the capacitors: width and length in um, then pieces in parallel, as the
@@ -637,6 +638,11 @@ gates m1 $inp_track [pair_fingers $drains_a]
 gates m1 $inn_track [pair_fingers $drains_b]
 hwire m3 $inn_track [finger m1 1] [finger m1 [expr {2 * $nf}]]
 join_straps $tail_span [dev m0 y] $pair_tail [strap_y m1 -0.8]
+set tail_drops [drops $tail_span $pair_tail]
+
+# Leave room on the axis between the cascode halves for the o1 reset switch
+lassign $size(reset) wf_reset l_reset nf_reset
+set axis_gap [expr {($nf_reset * [pitch $l_reset] + 0.3) / 2.0 + 0.6}]
 
 # Fold each NMOS cascode into two rows facing one gate track
 lassign $size(ncasc) wf l nf
@@ -646,7 +652,7 @@ set y1 [expr {$inp_track + 1.6 + $wf / 2.0}]
 set vbnc_track [expr {$y1 + $wf / 2.0 + 0.85}]
 set y2 [expr {$vbnc_track + 0.85 + $wf / 2.0}]
 foreach {sign side} {-1 a 1 b} {
-    set x [expr {$sign * ($row_width / 2.0 + 0.3)}]
+    set x [expr {$sign * ($row_width / 2.0 + $axis_gap)}]
     mos m3${side}1 sg13_lv_nmos $wf $l $half $x $y1 top
     mos m3${side}2 sg13_lv_nmos $wf $l $half $x $y2 bottom
 }
@@ -673,15 +679,41 @@ hwire m3 $vbnc_track [finger m3a1 0] [finger m3b1 [expr {$half - 1}]]
 # Draw the PMOS cascodes
 lassign $size(pcasc) wf l nf
 set row_width [expr {$nf * [pitch $l] + 0.3}]
-set vbpc_track [expr {[dev m3a2 y] + [dev m3a2 wf] / 2.0 + 0.6}]
-set y5 [expr {$vbpc_track + 0.85 + $wf / 2.0}]
+set p1_track [expr {[dev m3a2 y] + [dev m3a2 wf] / 2.0 + 0.6}]
+set vbpc_track [expr {$p1_track + 0.5}]
+set p1b_track [expr {$vbpc_track + 0.5}]
+set y5 [expr {$p1b_track + 0.85 + $wf / 2.0}]
 foreach {sign side} {-1 a 1 b} {
-    mos m5$side sg13_lv_pmos $wf $l $nf [expr {$sign * ($row_width / 2.0 + 0.3)}] $y5 bottom
+    mos m5$side sg13_lv_pmos $wf $l $nf [expr {$sign * ($row_width / 2.0 + $axis_gap)}] $y5 bottom
     set y_span($side) [strap m5$side [strap_y m5$side 0.5] [even $nf]]
     strap m5$side [strap_y m5$side -0.5] [odd $nf] $o1_x($side)
     gates m5$side $vbpc_track [range 0 [expr {$nf - 1}]]
 }
 hwire m3 $vbpc_track [finger m5a 0] [finger m5b [expr {$nf - 1}]]
+
+# Draw the o1 reset switch on the axis, NMOS under and PMOS over the channel
+# Each half takes the outer stripes of one device and the middle stripe of the
+# other, so o1a and o1b carry about the same junction load.
+set top_n [expr {[dev m3a2 y] + [dev m3a2 wf] / 2.0}]
+mos ro1n sg13_lv_nmos $wf_reset $l_reset $nf_reset 0 [expr {$top_n - $wf_reset / 2.0}] top
+mos ro1p sg13_lv_pmos $wf_reset $l_reset $nf_reset 0 [expr {$y5 - $wf / 2.0 + $wf_reset / 2.0}] bottom
+strap ro1n [strap_y m3a2 0.5] {0 2} [stripe m3a2 [expr {$half - 1}]]
+strap ro1n [strap_y ro1n -0.5] 1
+strap m3b2 [strap_y ro1n -0.5] 1 [stripe ro1n 1]
+strap ro1p [strap_y m5b -0.5] {0 2} [stripe m5b 1]
+strap ro1p [strap_y ro1p -0.5] 1
+strap m5a [strap_y ro1p -0.5] [expr {$nf - 1}] [stripe ro1p 1]
+gates ro1n $p1_track {0 1}
+gates ro1p $p1b_track {0 1}
+
+# Run the switch's clocks out to the b corridor, beyond the Miller capacitor's track
+set clock_x(p1) [expr {$centre + 2.9}]
+set clock_x(p1b) [expr {$centre + 3.4}]
+foreach {net device y} [list p1 ro1n $p1_track p1b ro1p $p1b_track] {
+    hwire m3 $y [finger $device 0] $clock_x($net)
+    via 3 $clock_x($net) $y
+    set clock_y($net) $y
+}
 
 # Draw the PMOS loads, interdigitated like the pair
 lassign $size(load) wf l nf
@@ -781,7 +813,7 @@ foreach sign {-1 1} {
 set well_bottom [expr {min([dev m5a y] - [dev m5a wf] / 2.0, [dev m9a y] - $wf9 / 2.0) - 1.0}]
 rect nwell [expr {-$edge - 0.5}] $well_bottom [expr {$edge + 0.5}] [expr {$top_rail + $rail + 0.5}]
 
-# Take the bias, load-gate and input nets out of the OTA
+# Take the bias, load-gate, clock and input nets out of the OTA
 set ota_top [expr {$top_rail + $rail}]
 foreach {net y} [list vbn $vbn_track vbn2 $vbn2_track vbnc $vbnc_track vbpc $vbpc_track] {
     vwire m4 $exit($net) $y 0
@@ -790,8 +822,12 @@ foreach {net y} [list vbn $vbn_track vbn2 $vbn2_track vbnc $vbnc_track vbpc $vbp
 vwire m4 $exit(vcmfb) $vcmfb_track $ota_top
 via 3 $exit(vcmfb) $vcmfb_track
 via 3 $exit(bias_en) $bias_en_track
-foreach {net side} {inp a inn b} {
-    set exit($net) [grid [expr {([lindex $x_drops($side) 0] + [lindex $x_drops($side) 1]) / 2.0}]]
+foreach net {p1 p1b} {vwire m4 $clock_x($net) $clock_y($net) $ota_top}
+
+# Bring each input out between its tail drop and its inner cascode drop, because
+# the middle of the two cascode drops can land on a tail drop
+foreach {net side tail inner} {inp a 0 1 inn b 1 0} {
+    set exit($net) [grid [expr {([lindex $tail_drops $tail] + [lindex $x_drops($side) $inner]) / 2.0}]]
     vwire m4 $exit($net) [set ${net}_track] 0
     via 3 $exit($net) [set ${net}_track]
 }
@@ -818,6 +854,16 @@ set cmfb_ceiling [expr {$cmfb_y + $cmfb_top}]
 foreach net {vbn vbn2 vbnc vbpc} {vwire m4 $exit($net) [expr {$bias_y + $bias_top - 0.4}] 0}
 vwire m4 $exit(vcmfb) $ota_top [expr {$cmfb_y + 0.4}]
 foreach net {bias_en vbcm} {vwire m4 $exit($net) [expr {$bias_y + $bias_top - 0.4}] [expr {$cmfb_y + 0.4}]}
+
+# Take p1 and p1b across the gap to the CMFB's clock spines, far from its sense nodes
+foreach {net y} [list p1 [expr {$ota_top + 0.7}] p1b [expr {$ota_top + 1.2}]] {
+    set spine [expr {$cmfb_x + [dict get $cmfb_spines $net]}]
+    vwire m4 $clock_x($net) $ota_top $y
+    via 3 $clock_x($net) $y
+    hwire m3 $y $clock_x($net) $spine
+    via 3 $spine $y
+    vwire m4 $spine $y [expr {$cmfb_y + 0.4}]
+}
 
 # Place Cd beside the bias, top plate to the vcmi spine
 lassign $size(cd) cd_w cd_l cd_count
