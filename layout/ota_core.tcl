@@ -679,7 +679,7 @@ hwire m3 $vbnc_track [finger m3a1 0] [finger m3b1 [expr {$half - 1}]]
 # Draw the PMOS cascodes
 lassign $size(pcasc) wf l nf
 set row_width [expr {$nf * [pitch $l] + 0.3}]
-set p1_track [expr {[dev m3a2 y] + [dev m3a2 wf] / 2.0 + 0.6}]
+set p1_track [expr {[dev m3a2 y] + [dev m3a2 wf] / 2.0 + 0.8}]
 set vbpc_track [expr {$p1_track + 0.5}]
 set p1b_track [expr {$vbpc_track + 0.5}]
 set y5 [expr {$p1b_track + 0.85 + $wf / 2.0}]
