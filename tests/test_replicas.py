@@ -43,10 +43,12 @@ def copied(node):
 def mismatches(bench_text, netlist_text):
     """Every difference between the bench's replicas and the core's amplifier devices."""
     replicas = devices(bench_text, "xreplica_")
+
+    # Leave out the power-down clamps and the o1 reset switch, which are off while amplifying
     originals = {
         name: device
         for name, device in devices(netlist_text, "x", "_xota", mos_only=True).items()
-        if not name.startswith("mk")
+        if not name.startswith(("mk", "ro1"))
     }
     if not originals:
         raise ValueError("no OTA devices in the netlist")
