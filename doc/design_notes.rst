@@ -16,7 +16,64 @@ Kit symbols not found by xschem.
    With ``PDK`` set to another kit in the environment, xschem looked for the sg13g2 symbols in the wrong tree and netlisted nothing. The Makefile and CI export ``PDK=ihp-sg13g2``.
 
 Children of a cell dropped by the sign-off netlist.
-   The sign-off takes only the named subcircuit from a cell's netlist, so an ``ota_core`` that called ``ota``, ``cmfb`` and ``bias`` lost its contents. ``ota_core`` is written as one flat cell, and each leaf cell is listed on its own.
+   The sign-off takes only the named subcircuit from a cell's netlist, so an ``ota_core`` netlist that called ``ota``, ``cmfb`` and ``bias`` lost its contents. The Makefile netlists ``ota_core`` flat from its three instances with xschem's flat netlister, which writes no ``.subckt`` line and writes upper case, and wraps the result as one subcircuit. Each device has exactly one source, in its own cell.
+
+Estimated wire loads refused by LVS.
+   LVS refuses ideal elements, so the drawn cells ``ota``, ``cmfb`` and ``bias`` carry no estimated wire load. Their wiring comes from the extracted layout in every row that runs on the core.
+
+Amplifier and common-mode loop
+------------------------------
+
+Input pair and tail out of saturation.
+   With a fixed cascode gate the telescopic stack kept only 13.5 mV of Vds - Vdsat on the input pair at ff_hot and 23 mV on the tail at ss_cold, because the thresholds that set the node voltages move with corner and temperature while the gate did not. The cascode gate now comes from a tracking stack, a diode-connected cascode over replicas of the input device at vcmi and of the tail, each with a short triode device whose drop follows the Vdsat it stands for. ``ota_gain`` read a least margin of 53.25 mV at ss_hot on the schematic.
+
+Output common mode away from vcm.
+   vbcm was a fixed level that matched the gate voltage of the CMFB's Mc only at typical, so the outputs sat 32 mV off vcm at the corners, and the bench-side servo of ``ota_gain`` hid it. vbcm now comes from a quarter-scale replica of one amplifier half and of the CMFB branch, closed on itself. ``ota_gain`` reads the common mode 1 ns before p2e falls in its closing transient and found 1.45 to 5.83 mV from vcm on the schematic over the five corners.
+
+Slow common-mode recovery after reset.
+   At ss_hot the charge that cm_rst left when it released decayed by only about 0.6 a cycle, because the refresh capacitor was small against the sense capacitor, so ``cm_startup`` read 1075 ns. The refresh capacitor is now four times the sense capacitor, so each cycle removes four fifths of the error, and ``cm_startup`` read 875 ns at every corner on the schematic.
+
+Charge of the share switches.
+   The share switches between the refresh and sense capacitors dumped their channel charge onto the sense node at p1's fall. Their NMOS and PMOS halves are now equally wide, so the two charges cancel.
+
+Summing nodes below vcmi.
+   In the amplify phase the summing nodes settled a few millivolts below vcmi, which took margin from the tail. Mr2 in the vcmi stack was narrowed to set vcmi about 6 mV high.
+
+Sampling and residue
+--------------------
+
+Residue memory through the first stage.
+   Two conversions of one level in a row gave residues about 1.1 mV apart at every corner on the schematic (``residue`` row ``residue_pair``). During p1 the output reset shorts the outputs, so the Miller capacitors push the previous residue into the first-stage outputs, which nothing reset. They sat near 0.37 V either side, held the input pair's drains about 13 mV apart through the cascodes' finite output resistance when the top plates opened, and the pair's gate-drain capacitance carried that into the sampled charge. A CMOS switch on p1 now shorts the two first-stage outputs, and it opens on p1's fall, after the sample.
+
+Top plates opened by an NMOS alone.
+   A minimum-length NMOS alone at the top plates was tried against D1. At p1's rising edge the top plates are kicked to about 0.31 and 0.92 V, the NMOS conducts harder on the low side and pulled vcmi down by about 90 mV, and the slow recovery became a memory of its own through the input switches' unequal resistance. It also measured 4.9 kohm at ss_cold's vcmi. The CMOS switch was kept.
+
+Comparator strobe moved to p1.
+   Strobing the comparators on p1's fall instead of p1e's was tried against D1 and left the back-to-back difference unchanged, while it moved the thresholds to +131.5 and -131.0 mV and the worst threshold error under mismatch to 17.7 mV. The strobe stays on p1e.
+
+Residue read during the next stage's kick.
+   The next stage's top-plate switch starts to release its channel as soon as p2e leaves vdd, so a read at the 50% crossing took up to 0.29 mV of its kick at tt, and a read at 90% still up to 0.10 mV. ``extract.residue`` now reads where p2e has fallen to 99% of vdd, where the output has moved by at most 6.8 uV. The charge that the next stage holds matches the output there, less up to 45 uV of its own injection.
+
+OTA inputs floating in power-down.
+   With p1e low in power-down the summing nodes floated and the OTA core leaked 4.41 uA at ff_hot. The clocking block now holds p1e high while bias_en is low, which ties the summing nodes to vcmi, clamped low in power-down, and the core read 2.15 uA.
+
+Drawn OTA core
+--------------
+
+Output common mode lifted by the clock lines.
+   The extracted core read its output common mode 12.5 mV above vcm at tt, because routing channels were filled in order of first use and the p2 gate track ran beside the cmsense gate track, with the cmsense spine next to the p2b spine. The CMFB row now holds the sense devices and reset switches on the left and the clocked switches on the right, with p1, p1b, p2 and p2b on spines of their own at the block's right edge. ``ota_gain`` on the extracted core then read 0.06 mV at tt and 1.43 mV at ff_hot.
+
+A small figure taken for volts.
+   The sign-off read an output common-mode error of 0.06 mV as a figure printed in volts and called it not measured. The ``ota_gain`` bench lists ``cm_error_mv`` as printed, as the ``residue`` bench does for ``pair_mv``.
+
+Magic carries on after a script error.
+   Magic reports an error in the drawing script and goes on to write the GDS. The Makefile reads Magic's log and fails on any error.
+
+Redrawn cells and the operating point.
+   After ``flip_network``, ``comparator`` and ``clocking`` were redrawn, their netlists held the same devices in a new order, and the DC solve of ``ota_gain`` at -0.25 V at ss_cold no longer converged in 300 Newton steps. The bench now allows 1000. Its figures at the five corners did not move.
+
+Equal netlists proved by netgen alone.
+   netgen with the kit's set-up treats the kit's devices as black boxes, so it matched a redrawn cell whose device sizes differed, swapped source and drain freely and ignored ng. The redrawn cells were also compared instance by instance, pins in order with every parameter, which caught a PMOS drawn with drain and source swapped (its junction areas differ when ng is even) and an unwired tail drain.
 
 Bias and start-up
 -----------------
@@ -35,6 +92,9 @@ Threshold bench too slow for every corner.
 
 Wake-up sequencer
 -----------------
+
+Flops clocked in power-down.
+   With en low every flop of the sequencer is held in reset, but the clock still ran through each flop's clock buffers and drew 1.79 uA at ff_hot. The clock now passes the kit's latch-based clock gate, enabled by en, and ``powerdown`` read 0.54 uA for the sequencer at ff_hot on the transistors. The wake-up times at tt did not move.
 
 Undriven outputs after synthesis.
    Yosys's ``check -assert`` reported undriven outputs because the standard cells' pin directions were unknown. The synthesis script now reads the Liberty file with ``read_liberty -lib`` before the RTL.

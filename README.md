@@ -38,7 +38,7 @@ The clocking block buffers the bench phases for the network and the comparators,
 | `sequencer` | `rtl/sequencer.sv` | reset synchroniser on en, counted wake-up of bias, common mode and comparators, then ready |
 | `mdac_stage` | `stage/mdac_stage.spice` | the macro, every block above |
 
-Every schematic in `cells/` is drawn in xschem and is the source that you edit, with the reason for each device size written beside the device. `ota_core` is a hierarchy of `ota`, `cmfb` and `bias`, which the build netlists flat for sign-off and LVS. The stage netlist `stage/mdac_stage.spice` is hand-written. The sequencer is synthesised by Yosys onto sg13g2_stdcell, and the stage simulates it on the kit's standard-cell transistors.
+Every schematic in `cells/` is the source that you edit in xschem, with the reason for each device size written beside the device. The schematics of `ota`, `cmfb`, `bias` and `ota_core` were drawn by hand. Those of `flip_network`, `comparator` and `clocking` were placed once by a throwaway drawing script when the earlier Tcl schematic writer was retired, then saved by xschem; that script is not kept, and the three netlists were compared instance by instance with the writer's and are equal. `ota_core` is a hierarchy of `ota`, `cmfb` and `bias`, which the build netlists flat for sign-off and LVS. The stage netlist `stage/mdac_stage.spice` is hand-written. The sequencer is synthesised by Yosys onto sg13g2_stdcell, and the stage simulates it on the kit's standard-cell transistors.
 
 ## Results
 
