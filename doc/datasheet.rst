@@ -3,7 +3,7 @@ firmdac datasheet
 
 firmdac is the first stage of a 10-bit, 10 MS/s pipelined ADC on IHP SG13G2. Each conversion samples the differential input on a bottom-plate flip-around network, decides D = -1, 0 or +1 with two comparators at +-Vref/4, and amplifies the residue 2Vin - D*Vref onto its outputs during the second half of the period. The next stage samples that residue on the falling edge of p2e. Between bursts you can pull en low, and the stage then draws less than 10 uA with the clock still running.
 
-Every figure on this page comes from the schematic, with junction areas and estimated wire loads. The residue, power, power-down and start-up figures come from ``signoff sim`` runs of the ``residue``, ``powerdown`` and ``startup`` benches made one corner at a time after the input switches were widened and p1e was held on in power-down. The other figures come from the sign-off run of ``signoff/firmdac.toml`` made by ``.ci/run`` on a clean clone on 2026-12-25. No layout has been extracted yet.
+Every figure on this page comes from the sign-off run of ``signoff/firmdac.toml`` made by ``.ci/run`` on a clean clone on 2026-12-25, with the OTA core extracted from its layout and the switches, comparators, clocking and sequencer as schematics with junction areas and estimated wire loads.
 
 Operating conditions
 --------------------
@@ -95,13 +95,13 @@ The residue is judged where p2e has fallen to 99% of vdd. As soon as p2e leaves 
 Power-down and wake-up
 ----------------------
 
-While en is low the bias opens the ibias path and the phase buffers are held, with p1e high so that the top-plate switches tie the OTA inputs to vcmi, which the bias pulls low. The stage then draws 4.13 uA at ff_hot (fast, 1.26 V, 100 C) with the clock running, ibias source included.
+While en is low the bias opens the ibias path and the phase buffers are held, with p1e high so that the top-plate switches tie the OTA inputs to vcmi, which the bias pulls low. The stage then draws 4.34 uA at ff_hot (fast, 1.26 V, 100 C) with the clock running, ibias source included.
 
-en is synchronised to clk in two cycles, and its synchronised copy powers the bias and the phase buffers. The sequencer then holds the common-mode sense in reset for three more cycles and the comparators off for two after that, enables the comparators, and raises ready one cycle later. A low pulse on en of any length restarts the whole count, because every flop of the sequencer is cleared by en itself. Take residues only while ready is high. The first one comes 875 ns after en rises, at every corner.
+en is synchronised to clk in two cycles, and its synchronised copy powers the bias and the phase buffers. The sequencer then holds the common-mode sense in reset for three more cycles and the comparators off for two after that, enables the comparators, and raises ready one cycle later. A low pulse on en of any length restarts the whole count, because every flop of the sequencer is cleared by en itself. Take residues only while ready is high. The first one comes 875 ns after en rises, at every corner, and the output common mode is within 1 mV of its final value by then or one conversion later (975 ns at ss_cold, ss_hot and ff_hot_low).
 
 .. image:: startup_tt.png
 
-The start-up run above gives en runt pulses of 0.2, 1 and 50 ns and a wake that is dropped mid-count before en rises for good at 630 ns. ready stays below 3 mV through the runt pulses.
+The start-up run above gives en runt pulses of 0.2, 1 and 50 ns and a wake that is dropped mid-count before en rises for good at 630 ns. ready stays below 2 mV through the runt pulses.
 
 Characteristics
 ---------------
@@ -114,32 +114,32 @@ Characteristics
      - Worst corner
      - Limit
    * - Residue error, common offset removed
-     - 0.682 mV (missed)
-     - 1.038 mV at ss_hot (missed)
+     - 0.096 mV
+     - 0.235 mV at ff_hot_low
      - 0.6 mV
    * - OTA DC gain over +-0.5 V output
-     - 79.3 dB
-     - 74.4 dB at ss_hot
+     - 80.2 dB
+     - 75.3 dB at ss_hot
      - 72 dB
    * - Phase margin, differential
-     - 77.1 deg
-     - 77.0 deg at ss_cold
+     - 66.5 deg
+     - 64.5 deg at ff_hot_low
      - 60 deg
    * - Phase margin, common mode
-     - 84.3 deg
-     - 83.2 deg at ss_cold
+     - 75.2 deg
+     - 69.4 deg at ss_cold
      - 45 deg
    * - Amplify-phase feedback factor
-     - 0.41
-     -
+     - 0.415
+     - 0.407 at ff_hot_low
      -
    * - OTA input offset sigma, 30 seeds
-     - 1.11 mV
+     - 0.98 mV
      -
      - 2 mV
    * - Comparator thresholds
      - +124.5 and -123.9 mV
-     - +125.1 mV at ss_hot
+     - +125.7 mV at ff_hot_low
      - 125 +- 25 mV
    * - Threshold error under mismatch, 10 seeds
      - 11.8 mV
@@ -155,7 +155,7 @@ Characteristics
      - 1000 ns
    * - Enable to output common mode within 1 mV
      - 875 ns
-     - 875 ns
+     - 975 ns at ss_cold
      - 1000 ns
    * - Power at 10 MS/s
      - 1.31 mW
@@ -163,15 +163,17 @@ Characteristics
      - 3.6 mW
    * - Power-down current
      -
-     - 4.13 uA at ff_hot
+     - 4.34 uA at ff_hot
      - 10 uA
    * - Output noise, estimate
-     - 396 uV rms
-     - 464 uV rms at ff_hot
+     - 347 uV rms
+     - 406 uV rms at ff_hot_low
      - 300 uV rms (stretch)
 
 The bias current is the ibias pin current averaged over one clock period, because clock feedthrough at each phase edge puts about 1% of ripple on it. Noise is an estimate from .noise of the amplify phase at the real feedback factor plus the sampled kT/C, since ngspice has no periodic noise analysis.
 
 .. image:: residue_tt.png
 
-The residue run above converts full-scale steps in both directions first, which shows any memory of the previous sample, and then the mid-code levels of -0.3125, 0 and +0.3125 V. The plot comes from the earlier five-level run. The current run converts every level twice in a row and adds four drawn levels, and its pairs differ by up to 1.44 mV because the stage remembers the previous residue. The plots are written by ``scripts/plots.py`` from the waveforms of the sign-off run.
+The residue run above converts a full-scale step in each direction first, which shows any memory of the previous sample, then every mid-code level twice in a row and four levels drawn with a fixed seed, twice each. Back-to-back conversions of one level differ by at most 2.5 uV at tt and 10.7 uV at ss_cold. The plots are written by ``scripts/plots.py`` from the waveforms of the sign-off run.
+
+The OTA core, with its common-mode feedback and bias, is drawn in Magic and measures 27,312 um2, as the layout sign-off of the same CI run reports.

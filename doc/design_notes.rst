@@ -69,6 +69,12 @@ A small figure taken for volts.
 Magic carries on after a script error.
    Magic reports an error in the drawing script and goes on to write the GDS. The Makefile reads Magic's log and fails on any error.
 
+Inputs shorted to the tail in LVS.
+   Widening the gap on the axis for the first-stage reset switch moved the input pair's exits, which lay midway between the two cascode drops, onto the tail drops on Metal4, and LVS found inp and inn shorted to the tail. Each input now leaves midway between its tail drop and its inner cascode drop.
+
+Small Metal2 islands on the reset switch.
+   The reset switch's gate stubs up to a p1 track 0.6 um above the cascode row left Metal2 islands under the kit's minimum area (M2.d). The p1 track moved to 0.8 um above the row.
+
 Redrawn cells and the operating point.
    After ``flip_network``, ``comparator`` and ``clocking`` were redrawn, their netlists held the same devices in a new order, and the DC solve of ``ota_gain`` at -0.25 V at ss_cold no longer converged in 300 Newton steps. The bench now allows 1000. Its figures at the five corners did not move.
 

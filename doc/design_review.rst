@@ -106,7 +106,7 @@ The stage as first landed, on the schematic at the four corners of that time, wa
    * - D1
      - Two identical conversions in a row near full scale at tt gave residues 0.61 mV apart in a residue run with other input levels, while the output was flat over the last 10 ns of each amplify phase and the summing nodes agreed within 0.1 uV. The difference lay in the charge sampled. At the internal p1e falling edge the input pins moved by 1.2 mV and the bottom plates by 2.5 to 2.9 mV differential, against 4 uV 5 ns earlier. The ``residue`` bench of that time showed 0.13 mV between its last two -312.5 mV conversions.
      - serious
-     - The OTA's first-stage outputs are shorted together by a CMOS switch on p1, so the amplifier enters every sample in the same state, and the input switches are twice as wide. Two of the suspects were cleared by trial on the schematic at tt: moving the comparators' strobe to p1 left the back-to-back difference at 1.10 mV, and opening the top plates with a short NMOS alone gave 1.14 mV, so neither was kept. The cause was the previous residue, pushed by the output reset through the Miller capacitors into the unreset first-stage outputs, which held the input pair's drains about 13 mV apart at the sample.
+     - The OTA's first-stage outputs are shorted together by a CMOS switch on p1, so the amplifier enters every sample in the same state, and the input switches are twice as wide. Two of the suspects were cleared by trial on the schematic at tt: moving the comparators' strobe to p1 left the back-to-back difference at 1.10 mV, and opening the top plates with a short NMOS alone gave 1.14 mV, so neither was kept. The cause was the previous residue, pushed by the output reset through the Miller capacitors into the unreset first-stage outputs, which held the input pair's drains about 13 mV apart at the sample. In the sign-off run with the extracted core, back-to-back conversions differ by at most 10.7 uV (ss_cold) and the residue error is at most 0.235 mV (ff_hot_low).
      - ``residue`` converts every level twice in a row and four drawn levels twice each, with row ``residue_pair`` (at most 0.05 mV, the residue budget's share for charge left after bottom-plate sampling) at every corner; ``residue_mismatch`` over five seeds at tt
    * - D2
      - The closing transient of ``ota_gain`` settled the output common mode at 0.568 V at ff_hot and 0.623 V at ss_cold, and ``startup`` showed 616.7 mV at ss_hot, because vbcm matched the gate voltage that the CMFB's Mc needs only at typical. It cost up to 32 mV of swing, ``ota_gain`` held the output at vcm with its servo and did not see it, and at ss_hot the charge that cm_rst leaves on release decayed at 0.6 a cycle, so ``cm_startup`` read 1075 ns.
@@ -126,7 +126,7 @@ The stage as first landed, on the schematic at the four corners of that time, wa
    * - D5
      - Power-down current at ff_hot was 9.05 uA against 10 uA, 3.9 uA of it in the OTA core.
      - minor
-     - The sequencer's clock passes the kit's latch-based clock gate, enabled by en, and p1e is held high while bias_en is low, so the top-plate switches tie the OTA inputs to vcmi instead of leaving them floating. ``powerdown`` read 4.13 uA at ff_hot on the schematic, 2.15 uA of it in the core.
+     - The sequencer's clock passes the kit's latch-based clock gate, enabled by en, and p1e is held high while bias_en is low, so the top-plate switches tie the OTA inputs to vcmi instead of leaving them floating. ``powerdown`` read 4.13 uA at ff_hot on the schematic, 2.15 uA of it in the core, and 4.34 uA in the sign-off run with the extracted core and the first-stage reset switch.
      - ``powerdown`` at ff_hot, which prints the idle current of each block
    * - D6
      - The noise estimate was 390 to 464 uV against the 300 uV stretch row.
@@ -147,7 +147,7 @@ The stage as first landed, on the schematic at the four corners of that time, wa
 Review of the changes made for D1 to D8
 ---------------------------------------
 
-The changes that the findings above brought to the plan were reviewed in the same way as the plan: a reviewer with only the specification, the plan and a list of the changes worked concrete cases through them, with device figures from single-device runs of the kit's models. The list of changes had no device netlist, so the reviewer took the plan's design points (gm1 near 0.95 mS, input devices of 30 um2) where the list gave no size. Two of the reviewed changes were later dropped after trial (the top plates opened by a short NMOS alone and the comparators strobed on p1, see D1), and the read instant moved from 90% to 99% of p2e.
+The changes that the findings above brought to the plan were reviewed in the same way as the plan: a review given only the specification, the plan and a list of the changes worked concrete cases through them, with device figures from single-device runs of the kit's models. The list of changes had no device netlist, so the review took the plan's design points (gm1 near 0.95 mS, input devices of 30 um2) where the list gave no size. Two of the reviewed changes were later dropped after trial (the top plates opened by a short NMOS alone and the comparators strobed on p1, see D1), and the read instant moved from 90% to 99% of p2e.
 
 .. list-table::
    :header-rows: 1

@@ -29,10 +29,10 @@ The clocking block buffers the bench phases for the network and the comparators,
 | Block | Source | Contents |
 |---|---|---|
 | `flip_network` | `cells/flip_network.sch` | cap_cmim Cs and Cf of 0.6 pF a side, input, feedback, DAC, top-plate and output reset switches |
-| `ota` | `cells/ota.sch` | NMOS telescopic cascode into PMOS common-source stages with fixed-bias NMOS loads, Miller capacitors returned to the NMOS cascode sources |
+| `ota` | `cells/ota.sch` | NMOS telescopic cascode into PMOS common-source stages with fixed-bias NMOS loads, Miller capacitors returned to the NMOS cascode sources, first-stage outputs shorted together during p1 |
 | `cmfb` | `cells/cmfb.sch` | switched-capacitor sense of the outputs, one loop through both stages, inverting branch onto the first-stage load gates |
 | `bias` | `cells/bias.sch` | high-swing cascode bias from ibias, vcmi replica, power-down switches that open the ibias path |
-| `ota_core` | `cells/ota_core.sch` | ota, cmfb and bias as one flat cell, the unit that will be drawn |
+| `ota_core` | `cells/ota_core.sch`, `layout/ota_core.tcl` | ota, cmfb and bias, netlisted flat; the drawn unit, simulated extracted in every stage row |
 | `comparator` | `cells/comparator.sch` | StrongARM latch with SR latch and switched-capacitor thresholds at +-Vref/4 |
 | `clocking` | `cells/clocking.sch` | phase buffers and complements gated by bias_en, D decode |
 | `sequencer` | `rtl/sequencer.sv` | reset synchroniser on en, counted wake-up of bias, common mode and comparators, then ready |
@@ -42,41 +42,72 @@ Every schematic in `cells/` is the source that you edit in xschem, with the reas
 
 ## Results
 
-Every figure below is from the schematic with junction areas and estimated wire loads, not from an extracted layout. The residue, start-up, power and power-down figures come from `signoff sim` runs of their benches, one corner at a time, after the input switches were widened and p1e was held on in power-down. The other corner figures come from `signoff run signoff/firmdac.toml` in a run of `.ci/run` on a clean clone on 2026-12-25.
+Every figure in the first two tables comes from `signoff run signoff/firmdac.toml`, made by `.ci/run` on a clean clone on 2026-12-25. The stage ran with the OTA core extracted from its layout, and the switches, comparators, clocking and sequencer as schematics with junction areas and estimated wire loads. The offset bench runs the extracted core alone.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_low |
+|---|---|---|---|---|---|---|
+| residue error, common offset removed (mV) | at most 0.6 | 0.096 | 0.140 | 0.179 | 0.180 | 0.235 |
+| OTA DC gain over +-0.5 V (dB) | at least 72 | 80.19 | 79.78 | 75.32 | 79.07 | 76.59 |
+| differential phase margin (deg) | at least 60 | 66.45 | 68.22 | 68.40 | 65.11 | 64.49 |
+| common-mode phase margin (deg) | at least 45 | 75.23 | 69.43 | 76.40 | 76.00 | 75.53 |
+| OTA input offset sigma, 30 seeds (mV) | at most 2 | 0.98 | | | | |
+| enable to the first residue after ready, within 1 mV (ns) | at most 1000 | 875 | 875 | 875 | 875 | 875 |
+| enable to bias current within 1% (ns) | at most 1000 | 281 | 281 | 281 | 281 | 281 |
+| enable to output common mode within 1 mV (ns) | at most 1000 | 875 | 975 | 975 | 875 | 975 |
+| power-down current (uA) | at most 10 | | | | 4.34 | |
+| power at 10 MS/s (mW) | at most 3.6 | 1.31 | | | | |
+| output noise, stretch (uV rms) | at most 300 | **347** | **336** | **385** | **405** | **406** |
+
+Bold figures miss their limit. Empty cells belong to rows that the specification sets at one corner only. The noise row is a stretch row and an estimate from .noise plus kT/C, since ngspice has no periodic noise analysis. The common mode settles within 1 mV one conversion later at ss_cold, ss_hot and ff_hot_low than at the other corners, 25 ns inside the limit. The rows that are not built yet (the model, the sequencer's benches and flow) and every figure still missed are listed in `signoff/pending`, which CI prints.
+
+Rows of the project's own, from the same run:
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_low |
+|---|---|---|---|---|---|---|
+| difference between back-to-back conversions of one level (mV) | at most 0.05 | 0.0025 | 0.0107 | 0.0009 | 0.0006 | 0.0024 |
+| decisions outside the thresholds' 50 mV margin, residue run | 0 | 0 | 0 | 0 | 0 | 0 |
+| least Vds - Vdsat of an OTA device (mV) | at least 50 | 61.2 | 56.0 | 53.3 | 60.9 | 55.4 |
+| output common mode against vcm (mV) | at most 10 | 0.11 | 0.03 | 0.67 | 1.51 | 1.32 |
+| loop bandwidth, beta times unity-gain frequency (MHz) | at least 37 | 55.7 | 51.7 | 43.0 | 55.2 | 54.3 |
+| upper comparator threshold (mV) | 100 to 150 | 124.5 to 125.7 over the corners | | | | |
+| lower comparator threshold (mV) | -150 to -100 | -124.5 to -123.9 over the corners | | | | |
+| ready during runt en pulses (V) | at most 0.3 | 0.0017 worst, at ff_hot | | | | |
+| residues after ready more than 1 mV off | 0 | 0 at every corner | | | | |
+
+Under fixed-seed mismatch at tt the run gave a residue error of 0.029 to 0.076 mV over five seeds (limit 0.6 mV, every sample) with every decision legal, and a threshold error of at most 11.8 mV over ten seeds (limit 25 mV). The 0.6 mV limit of the mismatch row is the specification's own, because a Cs/Cf mismatch of e moves a residue by e(Vin - D*Vref), which is zero at +-0.5 V and 0 V and about 0.13 mV at one sigma of cap_cmim at +-0.3125 V, while the OTA offset moves every residue alike and is taken out with the common offset. The amplify-phase feedback factor read by `loop` is 0.407 to 0.423.
+
+The planted Miller slip (`tests/faults/miller_on_cascode_drain.patch`) took the differential phase margin to 56.5 to 58.8 degrees in the same run, so `loop` catches it at every corner.
+
+### Drawn OTA core
+
+`signoff run signoff/ota_core.toml` in the same CI run gave SIGNOFF PASS: DRC clean in the kit's deck, LVS matched with 97 devices and 17 ports, and `ota_gain` met at every corner on the extracted netlist. The core measures 27,312 um2 and its extracted wiring is 1,760 fF. `make rules` found the farthest N+ point 17.2 um from a substrate tie (LU.b, 20 um) and no wide line with a neighbour within 1.4 um, and the planted missing tie bridge (`tests/faults/missing_tie_bridge.patch`) is caught by it.
+
+![OTA core layout](doc/ota_core_layout.png)
+
+### Crossings
+
+`make crossings` runs each block's shortest bench outside CI at slow and cold (ss_cold), at fast and hot at 1.14 V (ff_hot_low), and with passives against transistors: ss devices with bcs passives and ff devices with wcs passives, both at 1.14 V and 100 C. The figures below come from its run on 2026-12-25 on the schematic, before the OTA got its first-stage reset switch and before the core was drawn. No block stopped working and no row was missed. The `ota_gain` bench first failed to solve its DC point at ss_cold in that run, and passed once its Newton-step limit was raised.
+
+| Row (bench) | Limit | ss_cold | ff_hot_low | ss_hot_bcs | ff_hot_low_wcs |
 |---|---|---|---|---|---|
-| residue error, common offset removed (mV) | at most 0.6 | **0.682** | **0.732** | **1.038** | **0.842** |
-| OTA DC gain over +-0.5 V (dB) | at least 72 | 79.3 | 78.8 | 74.4 | 77.2 |
-| differential phase margin (deg) | at least 60 | 77.1 | 77.0 | 78.3 | 77.2 |
-| common-mode phase margin (deg) | at least 45 | 84.3 | 83.2 | 87.3 | 83.7 |
-| OTA input offset sigma, 30 seeds (mV) | at most 2 | 1.11 | | | |
-| enable to the first residue after ready, within 1 mV (ns) | at most 1000 | 875 | 875 | 875 | 875 |
-| enable to bias current within 1% (ns) | at most 1000 | 281 | 281 | 281 | 280 |
-| enable to output common mode within 1 mV (ns) | at most 1000 | 875 | 875 | 875 | 875 |
-| power-down current (uA) | at most 10 | | | | 4.13 |
-| power at 10 MS/s (mW) | at most 3.6 | 1.31 | | | |
-| output noise, stretch (uV rms) | at most 300 | **396** | **390** | **448** | **464** |
+| OTA DC gain, dB (`ota_gain`) | at least 72 | 79.78 | 76.58 | 75.32 | 76.58 |
+| least Vds - Vdsat, mV (`ota_gain`) | at least 50 | 56.00 | 55.20 | 53.25 | 55.36 |
+| output common mode against vcm, mV (`ota_gain`) | at most 10 | 0.88 | 3.14 | 2.31 | 2.34 |
+| differential phase margin, deg (`loop`) | at least 60 | 68.97 | 65.54 | 65.68 | 69.19 |
+| common-mode phase margin, deg (`loop`) | at least 45 | 75.81 | 77.42 | 76.64 | 80.66 |
+| loop bandwidth, MHz (`loop`) | at least 37 | 52.85 | 55.58 | 51.35 | 47.63 |
+| upper threshold, mV (`thresholds`) | 100 to 150 | 124.51 | 125.68 | 125.10 | 125.68 |
+| lower threshold, mV (`thresholds`) | -150 to -100 | -124.51 | -124.51 | -124.51 | -124.51 |
+| wake, ns (`startup`) | at most 1000 | 875 | 875 | 875 | 875 |
+| bias start-up, ns (`startup`) | at most 1000 | 281 | 281 | 281 | 281 |
+| common-mode start-up, ns (`startup`) | at most 1000 | 875 | 875 | 875 | 875 |
+| input switch, ohm (`switch_ron`) | at most 3000 | 1365 | 471 | 973 | 471 |
+| feedback switch, ohm (`switch_ron`) | at most 1000 | 682 | 235 | 486 | 235 |
+| sampling time constant, ns (`switch_ron`) | at most 4.2 | 2.12 | 0.67 | 1.32 | 0.81 |
 
-Bold figures miss their limit. Empty cells belong to rows that the specification sets at one corner only. At ff_hot_low the residue error is 0.982 mV, and start-up takes 875 ns for the residue and the common mode.
+### Switches and tolerance
 
-The residue misses at every corner because the sampled charge remembers the previous residue: two conversions of one level in a row differ by 1.06 to 1.44 mV. During p1 the output reset shorts the outputs, the Miller capacitors then push the previous residue into the OTA's first-stage outputs, and those nodes, which nothing resets, still hold it when the top plates open. It reaches the summing nodes through the input pair's drain voltage and gate-drain capacitance. The rows that are not built yet (the model, the sequencer's benches and flow) and every figure still missed are listed in `signoff/pending`, which CI prints.
-
-Rows of the project's own. The threshold rows come from the clean-clone run, except that the tt figures were rerun with `signoff sim` after the input switches were widened. The start-up rows come from the `signoff sim` runs at each corner, and the residue rows from the residue runs above.
-
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| upper comparator threshold (mV) | 100 to 150 | 124.5 | tt |
-| lower comparator threshold (mV) | -150 to -100 | -123.9 | tt |
-| threshold error under mismatch, 10 seeds (mV) | at most 25 | 11.8 | tt, seed 1 |
-| ready during runt en pulses (V) | at most 0.3 | 0.003 | ff_hot |
-| residues after ready more than 1 mV off | 0 | 0 | every corner |
-| difference between back-to-back conversions of one level (mV) | at most 0.05 | **1.438** | ss_hot |
-| decisions outside the thresholds' 50 mV margin, residue run | 0 | 0 | every corner |
-| residue error under mismatch, 5 seeds (mV) | at most 0.6 | **0.704** | tt, seed 4 |
-| decisions outside the thresholds' 50 mV margin, 5 seeds | 0 | 0 | tt |
-
-Switches at ss_cold over node voltages of 0.35 to 0.85 V (`make ron-sweep`):
+Switches at ss_cold over node voltages of 0.35 to 0.85 V (`make ron-sweep`, schematic, after the input switches were doubled in width):
 
 | Switch | Limit (ohm) | Worst (ohm) |
 |---|---|---|
@@ -89,13 +120,13 @@ Switches at ss_cold over node voltages of 0.35 to 0.85 V (`make ron-sweep`):
 | next-stage input, sampling | 3000 | 2910 |
 | next-stage top plate | 3000 | 1888 |
 
-The whole sampling path settles a full-scale step with a time constant of 1.70 ns at ss_cold, against 4.2 ns allowed. These switch figures come from `make ron-sweep` on the schematic after the input switches were doubled in width.
+The whole sampling path settles a full-scale step with a time constant of 1.70 ns at ss_cold there, against 4.2 ns allowed.
 
-At reltol = 1e-5, ten times tighter than the sign-off runs (`signoff sim sweeps/reltol.toml residue --corner tt`, on the schematic after the sampling changes), the residue error moved from 0.6822 to 0.6786 mV and the largest back-to-back difference from 1.1153 to 1.1165 mV. No single conversion's error moved by more than 5.2 uV, and no pair difference by more than 2.8 uV. The residue run took 736 s there, against 397 s. In the earlier run of `make reltol-check`, on 2026-12-25 before these changes, none of the 30 offset samples moved.
+At reltol = 1e-5, ten times tighter than the sign-off runs (`signoff sim sweeps/reltol.toml residue --corner tt`), a copy of the schematic stage with the first-stage reset switch moved its residue error by 4.6 uV and its largest back-to-back difference by 4.1 uV, and no single conversion by more than 6.3 uV. The run has not been repeated on the extracted core.
 
 ## Getting started
 
-You need ngspice 45, xschem, Yosys, Python 3 with NumPy, the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the sign-off command that this project needs to judge its rows. Only a SIGNOFF PASS from `signoff` is signed off. Install the test runner with `python3 -m pip install pytest`.
+You need ngspice 45, xschem, Yosys, Magic, Python 3 with NumPy and the klayout module, the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the sign-off command that this project needs to judge its rows. Only a SIGNOFF PASS from `signoff` is signed off. Install the test runner and the layout reader with `python3 -m pip install pytest klayout`.
 
 Run the stage at the typical corner and print its residue table:
 
@@ -109,25 +140,25 @@ Run the tests:
 make test
 ```
 
-`make signoff` runs every row at every corner, which takes about 90 CPU-minutes. `.ci/run` installs what CI needs, builds everything, runs the tests and the sign-off, and prints `signoff/pending`.
+`make signoff` runs every row at every corner, which takes about 140 CPU-minutes. `make layout` draws the OTA core with Magic and `make rules` measures its substrate ties and wide-metal spacing. `make crossings` runs each block's shortest bench at the crossings, outside CI. `.ci/run` installs what CI needs, builds everything, runs the tests and the sign-off, and prints `signoff/pending`.
 
 ## CPU time
 
-Each ngspice run is single-threaded. The times are wall-clock seconds of each run at tt (powerdown at ff_hot) during the `.ci/run` run named under Results, which ran eight runs at a time on eight cores, at reltol = 1e-4. The `residue`, `residue_mismatch`, `startup` and `powerdown` times come from the `signoff sim` runs named under Results, made with four to eight runs at a time on the same eight cores.
+Each ngspice run is single-threaded. The times below are the wall-clock seconds of each run in the `.ci/run` run named under Results, which ran eight runs at a time on eight cores at reltol = 1e-4, taken from the start and end of each run's log.
 
 | Bench | Runs | Seconds a run |
 |---|---|---|
-| `residue` | one a corner | 372 to 418 |
-| `residue_mismatch` | five seeds at tt | 176 |
-| `startup` | one a corner | 228 to 252 |
-| `thresholds` | one a corner, ten seeds at tt | 79 |
-| `powerdown` | ff_hot | 23 |
-| `ota_gain` | one a corner | 10 |
-| `noise` | one a corner | 3 |
-| `loop` | one a corner | 2 |
-| `offset` | thirty seeds at tt | 1 |
+| `residue` | one a corner | 537 to 586 |
+| `residue_mismatch` | five seeds at tt | 267 to 280 |
+| `startup` | one a corner | 375 to 406 |
+| `thresholds` | one a corner, ten seeds at tt | 71 to 101 |
+| `ota_gain` | one a corner, extracted core | 155 to 179 |
+| `powerdown` | ff_hot | 36 |
+| `noise` | one a corner | 8 to 17 |
+| `loop` | one a corner | 7 to 12 |
+| `offset` | thirty seeds at tt | 3 to 6 |
 
-The whole sign-off took 6 min 12 s of wall-clock time and 46 CPU-minutes at four corners in that run. With the fifth corner, the longer residue run and the mismatch run, the bench times above add up to about 90 CPU-minutes, an estimate that no whole run has confirmed yet.
+These add up to about 140 CPU-minutes for `signoff/firmdac.toml`, whose spec check took 19 minutes of wall-clock time. `signoff/ota_core.toml` adds 3.5 minutes. The whole `.ci/run`, from install to the list of open items, took 22 min 51 s of wall-clock time and 154 CPU-minutes.
 
 ## Benches
 
