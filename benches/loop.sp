@@ -120,5 +120,14 @@ let pole_ratio = ac3.cm_pole_mhz/ugf_cm_mhz
 echo "ugf_cm_mhz = $&ugf_cm_mhz"
 echo "cm_pole_ratio = $&pole_ratio"
 echo "pm_cm_deg = $&pm_cm"
+
+* write both loop gains for the datasheet plot
+let dm_db = ac2.tdm_db
+let dm_ph = ac2.tdm_ph
+let cm_db = tcm_db
+let cm_ph = tcm_ph
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt dm_db dm_ph cm_db cm_ph
 .endc
 .end

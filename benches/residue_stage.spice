@@ -20,12 +20,13 @@ cdlo d_lo 0 10f
 cready ready 0 10f
 
 .control
-save vin_src voutp voutn vrefp vrefn p1e p2e d_hi d_lo ready vdd vvdd#branch
+save vin_src voutp voutn vrefp vrefn p1e p2 p2e d_hi d_lo ready vdd vvdd#branch
 tran 0.1n $&tstop 0 0.5n uic
 let vin = v(vin_src)
 let vres = v(voutp) - v(voutn)
 let vref = v(vrefp) - v(vrefn)
 let p1e = v(p1e)
+let p2 = v(p2)
 let p2e = v(p2e)
 let dhi = v(d_hi)
 let dlo = v(d_lo)
@@ -34,5 +35,5 @@ let vdd = v(vdd)
 let idd = -i(vvdd)
 set wr_singlescale
 set wr_vecnames
-wrdata residue.txt vin vres vref p1e p2e dhi dlo ready vdd idd
+wrdata residue.txt vin vres vref p1e p2 p2e dhi dlo ready vdd idd
 .endc

@@ -12,12 +12,16 @@ class WaveformError(Exception):
 
 
 class Waveform:
-    """Columns of an ngspice wrdata file, keyed by vector name."""
+    """Columns of an ngspice wrdata file, keyed by vector name.
 
-    def __init__(self, columns, source="waveform"):
+    The first column is the scale, time for a transient and frequency for an AC run.
+    """
+
+    def __init__(self, columns, source="waveform", scale="time"):
         self.columns = columns
         self.source = source
-        self.time = columns["time"]
+        self.scale = columns[scale]
+        self.time = self.scale
 
     def __getitem__(self, name):
         return self.columns[name]
@@ -48,7 +52,7 @@ class Waveform:
         return self.at(name, times) > np.interp(times, self.time, self.threshold())
 
 
-def parse_wrdata(text, source="waveform"):
+def parse_wrdata(text, source="waveform", scale="time"):
     """Parse text written by wrdata with wr_singlescale and wr_vecnames set."""
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)]
     lines = [(number, fields) for number, fields in lines if fields]
@@ -57,9 +61,9 @@ def parse_wrdata(text, source="waveform"):
 
     # Check the header
     _, names = lines[0]
-    if names[0] != "time":
+    if names[0] != scale:
         raise WaveformError(
-            f"{source}: first column is '{names[0]}', expected 'time' "
+            f"{source}: first column is '{names[0]}', expected '{scale}' "
             "(write with wr_vecnames and wr_singlescale set)"
         )
     rows = lines[1:]
@@ -101,24 +105,24 @@ def parse_wrdata(text, source="waveform"):
         elif not np.array_equal(columns[name], data[:, index]):
             raise WaveformError(f"{source}: column {name} appears twice with different values")
 
-    # Check that time runs forward
-    time = data[:, 0]
-    backward = np.nonzero(np.diff(time) < 0)[0]
+    # Check that the scale runs forward
+    values = data[:, 0]
+    backward = np.nonzero(np.diff(values) < 0)[0]
     if backward.size:
-        raise WaveformError(f"{source}: time runs backward at line {rows[backward[0] + 1][0]}")
-    if time[-1] <= time[0]:
-        raise WaveformError(f"{source}: time does not advance")
+        raise WaveformError(f"{source}: {scale} runs backward at line {rows[backward[0] + 1][0]}")
+    if values[-1] <= values[0]:
+        raise WaveformError(f"{source}: {scale} does not advance")
 
-    return Waveform(columns, source)
+    return Waveform(columns, source, scale)
 
 
-def read_wrdata(path, required=()):
+def read_wrdata(path, required=(), scale="time"):
     path = Path(path)
     try:
         text = path.read_text()
     except OSError as error:
         raise WaveformError(f"{path}: cannot read ({error.strerror})") from None
-    wave = parse_wrdata(text, str(path))
+    wave = parse_wrdata(text, str(path), scale)
     wave.require(required)
     return wave
 
