@@ -69,6 +69,7 @@ let t_ph = 180/pi*cph(t)
 meas ac ugf_amp when t_db=0
 meas ac ph_amp find t_ph when t_db=0
 meas ac gain_amp find t_db at=100
+meas ac start_amp find t_ph at=100
 let pm_amplify = 180 + ph_amp
 let ugf_amplify = ugf_amp/1e6
 alter cdead = 1e-18
@@ -89,6 +90,7 @@ let t_ph = 180/pi*cph(t)
 meas ac ugf_smp when t_db=0
 meas ac ph_smp find t_ph when t_db=0
 meas ac gain_smp find t_db at=100
+meas ac start_smp find t_ph at=100
 let pm_sampling = 180 + ph_smp
 let ugf_sampling = ugf_smp/1e6
 
@@ -102,7 +104,14 @@ let pm = ac2.pm_amplify
 if pm_sampling < pm
   let pm = pm_sampling
 end
-echo "pm_deg = $&pm"
+
+* print the margin only for negative feedback, which starts near 0 deg
+let start_worst = max(abs(ac2.start_amp), abs(start_smp))
+if start_worst < 90
+  echo "pm_deg = $&pm"
+else
+  echo "replica: the loop phase starts $&start_worst deg from 0, so the loop is not negative feedback"
+end
 
 * write both loop gains for the datasheet plot
 let amplify_db = ac2.t_db
