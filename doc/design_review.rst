@@ -181,8 +181,8 @@ The changes that the findings above brought to the plan were reviewed in the sam
    * - E5
      - The vbcm replica is a feedback loop of its own, at a feedback factor of one and a lighter load than the common-mode loop, and no run shows its stability.
      - serious
-     - Open. The replica's stability is not shown yet and is listed in ``signoff/pending``. Its start-up is part of ``startup``, whose common-mode figure settles in 875 ns or less.
-     - none yet
+     - None needed in the design. The loop has no node that a probe can break, so ``replica`` reads its return ratio from the impedance at vbcm with the loop running and with ndr held at AC ground (Blackman's relation), in the amplify and the sampling phase. On the extracted core (``signoff sim signoff/firmdac.toml replica``, all five corners) the amplify phase is the worse one, at 64.5 degrees and 29.3 MHz at ff_hot, 68.2 degrees at tt and 76.0 degrees at ss_cold. A Tian break placed at the gate of Mcr in a copy of the tt, ss_cold and ff_hot decks, run once and not kept, read 0.2 to 1.1 degrees more in the amplify phase, so the impedance reading errs on the safe side. Its start-up is part of ``startup``.
+     - ``replica`` row ``pm_replica`` (at least 60 degrees) at every corner
    * - E6
      - At ss_cold the next stage's top-plate switch has nearly opened when p2e has fallen to 90%, so a read there lands inside the kick of D4, while at ff_hot the switch still conducts 62%.
      - minor

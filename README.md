@@ -172,6 +172,7 @@ Each bench in `benches/` is a plain ngspice deck that says in its first lines ho
 | `powerdown` | en low with the clock running, vdd pin and the ibias source metered together |
 | `ota_gain` | ota_core in closed loop across +-0.5 V output, least incremental gain, Vds - Vdsat of every device |
 | `loop` | loop gain broken at the outputs with the amplify-phase network, its switches and the load; prints beta |
+| `replica` | the vbcm replica loop inside the bias, its return ratio taken from the impedance at vbcm with the loop running and with ndr held at AC ground, in amplify and in sampling |
 | `offset` | ota_core in unity feedback, one operating point a seed |
 | `noise` | .noise of the amplify phase at the real feedback factor plus the sampled kT/C, an estimate because ngspice has no periodic noise analysis |
 | `thresholds` | both comparators bisected on their own inputs, and their decision time |
@@ -181,4 +182,4 @@ Both residue benches take the stage, its loads and the saved waveforms from `ben
 
 ## Design documents
 
-`doc/datasheet.rst` describes the pins, the timing, power-down and wake-up, and the characteristics, with plots written by `scripts/plots.py` (which needs matplotlib) from the sign-off waveforms. `doc/design_review.rst` holds the review of the plan and the cases found later, each with the test or run that covers it. `doc/design_notes.rst` keeps each design failure met so far, with its cause and fix.
+`doc/datasheet.rst` describes the pins, the timing, power-down and wake-up, and the characteristics, with plots written by `scripts/plots.py` (which needs matplotlib) from the sign-off waveforms. `python3 scripts/plots.py` reads the spec folder of a full sign-off run and writes the residue, amplify-phase settling, loop gain, replica loop gain, start-up and offset plots at tt into `doc/`. You can also give it the spec folders of single-bench runs, for example `--runs build/signoff/firmdac.sim.*/spec`. `doc/design_review.rst` holds the review of the plan and the cases found later, each with the test or run that covers it. `doc/design_notes.rst` keeps each design failure met so far, with its cause and fix.
