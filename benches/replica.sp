@@ -5,8 +5,9 @@
 * to break, so its return ratio is read by Blackman's impedance relation at vbcm,
 * T = Z0/Zcl - 1. Zcl is the impedance that a 1 A AC current into vbcm sees, and
 * Z0 the same with ndr held at AC ground by 1 F, which kills the gain of M7r and
-* leaves the DC point alone. The short-circuit return ratio is zero because vbcm
-* is the gate of Mcr. The loop is read in amplify, where the refresh capacitors
+* leaves the DC point alone. The short-circuit return ratio is taken as zero,
+* because with vbcm shorted only the gate-drain capacitance of M7r carries a
+* signal back to ndr. The loop is read in amplify, where the refresh capacitors
 * load vbcm, and in sampling, where they do not.
 
 * supplies and the 20 uA bias source
