@@ -7,7 +7,7 @@ export PDK := ihp-sg13g2
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists sequencer layout rules test typical ron-sweep reltol-check crossings signoff clean
+.PHONY: all netlists sequencer sequencer-test flow layout rules test typical ron-sweep reltol-check crossings signoff clean
 
 all: netlists sequencer layout
 
@@ -42,6 +42,14 @@ build/cells/sequencer.spice: rtl/sequencer.sv scripts/synth_sequencer.tcl
 	@mkdir -p build/cells build/rtl
 	TMPDIR=/tmp yosys -q -c scripts/synth_sequencer.tcl
 
+# Sequencer bench around the stage model and reset test, in Icarus
+sequencer-test: sequencer
+	tclsh scripts/sequencer_bench.tcl
+
+# Sequencer through the stock OpenROAD flow into build/flow, with its slack
+flow:
+	tclsh flow/run.tcl
+
 # Draw the OTA core in Magic; Magic carries on after a script error, so read its log
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -58,9 +66,10 @@ build/layout/ota_core.gds: layout/ota_core.tcl
 rules: build/layout/ota_core.gds
 	python3 scripts/layout_rules.py $<
 
-# Python extraction tests
-test:
+# Python extraction tests and the sequencer benches
+test: sequencer
 	python3 -m pytest -q tests
+	tclsh scripts/sequencer_bench.tcl
 
 # Residue table of the stage at the typical corner
 typical: all
