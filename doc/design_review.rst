@@ -54,7 +54,7 @@ Findings of the first review
      - A runt low pulse on en cleared the sequencer only in part while the bias clamps acted, leaving ready high over a disturbed bias.
      - minor
      - en passes a reset synchroniser whose output powers the bias and the clocking and restarts the whole count.
-     - ``startup`` with en pulses of 0.2, 1 and 50 ns and en dropped mid-count, and its row ``runt_ready``
+     - ``startup`` with en pulses of 0.2, 1 and 50 ns and en dropped mid-count, and its row ``runt_ready``; the ``sequencer`` bench, which checks every output's count after each runt
    * - R9
      - The kit draws each device's threshold separately, so the pair alone gives 1.0 mV of offset sigma and the loads add more.
      - minor

@@ -58,7 +58,7 @@ Every figure in the first two tables comes from `signoff run signoff/firmdac.tom
 | power at 10 MS/s (mW) | at most 3.6 | 1.31 | | | | |
 | output noise, stretch (uV rms) | at most 300 | **347** | **336** | **385** | **405** | **406** |
 
-Bold figures miss their limit. Empty cells belong to rows that the specification sets at one corner only. The noise row is a stretch row and an estimate from .noise plus kT/C, since ngspice has no periodic noise analysis. The common mode settles within 1 mV one conversion later at ss_cold, ss_hot and ff_hot_low than at the other corners, 25 ns inside the limit. The rows that are not built yet (the model, the sequencer's benches and flow) and every figure still missed are listed in `signoff/pending`, which CI prints.
+Bold figures miss their limit. Empty cells belong to rows that the specification sets at one corner only. The noise row is a stretch row and an estimate from .noise plus kT/C, since ngspice has no periodic noise analysis. The common mode settles within 1 mV one conversion later at ss_cold, ss_hot and ff_hot_low than at the other corners, 25 ns inside the limit. The rows that are not built yet (the model) and every figure still missed are listed in `signoff/pending`, which CI prints.
 
 Rows of the project's own, from the same run:
 
@@ -77,6 +77,22 @@ Rows of the project's own, from the same run:
 Under fixed-seed mismatch at tt the run gave a residue error of 0.029 to 0.076 mV over five seeds (limit 0.6 mV, every sample) with every decision legal, and a threshold error of at most 11.8 mV over ten seeds (limit 25 mV). The 0.6 mV limit of the mismatch row is the specification's own, because a Cs/Cf mismatch of e moves a residue by e(Vin - D*Vref), which is zero at +-0.5 V and 0 V and about 0.13 mV at one sigma of cap_cmim at +-0.3125 V, while the OTA offset moves every residue alike and is taken out with the common offset. The amplify-phase feedback factor read by `loop` is 0.407 to 0.423.
 
 The planted Miller slip (`tests/faults/miller_on_cascode_drain.patch`) took the differential phase margin to 56.5 to 58.8 degrees in the same run, so `loop` catches it at every corner.
+
+### Sequencer
+
+The sequencer's rows come from `signoff sim signoff/firmdac.toml sequencer` and `signoff sim signoff/firmdac.toml flow`, run on 2026-12-25. They are logic rows with no analog corner, so each runs once.
+
+| Row | Limit | Figure | From |
+|---|---|---|---|
+| failures of the bench around the stage model | 0 | 0 | RTL inside the real-number model, Icarus |
+| unknown outputs after reset | 0 | 0 | synthesised netlist on the kit's cell models, Icarus |
+| worst setup slack, slow and fast corners, 5% derate (ns) | at least 0 | 14.783 (slow) | routed, extracted wiring, OpenSTA |
+| worst hold slack, slow and fast corners, 5% derate (ns) | at least 0 | 0.104 (fast) | routed, extracted wiring, OpenSTA |
+| detailed-routing violations | 0 | 0 | routed |
+
+The bench judged 24 residues taken after ready, and the largest lay 0.119 mV from 2Vin - D*Vref, which is the model's closed-loop gain error at a 0.5 V residue. The reset test on the RTL also found no unknown output. The other slacks were 15.434 ns for setup at the fast corner and 0.389 ns for hold at the slow corner. The flow took 50 s of wall-clock time on two threads, from synthesis to the timing reports. The design has 31 cells after synthesis and 45 once buffers, the clock tree and four hold delay cells are placed. Its die measures 99.9 um a side with a core of about 62 um a side, which the stock power grid's straps need.
+
+The planted count slip (`tests/faults/ready_from_en.patch`) counts from en instead of from the synchronised bias_en, so cm_rst, cmp_en and ready come two clk cycles early. `signoff run signoff/firmdac.toml --only faults` found it caught by the bench, with 31 failures.
 
 ### Drawn OTA core
 
@@ -126,7 +142,7 @@ At reltol = 1e-5, ten times tighter than the sign-off runs (`signoff sim sweeps/
 
 ## Getting started
 
-You need ngspice 45, xschem, Yosys, Magic, Python 3 with NumPy and the klayout module, the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the sign-off command that this project needs to judge its rows. Only a SIGNOFF PASS from `signoff` is signed off. Install the test runner and the layout reader with `python3 -m pip install pytest klayout`.
+You need ngspice 45, xschem, Yosys, Magic, Icarus Verilog 13 or later, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (`/opt/orfs/flow` by default), Python 3 with NumPy and the klayout module, the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the sign-off command that this project needs to judge its rows. Only a SIGNOFF PASS from `signoff` is signed off. Install the test runner and the layout reader with `python3 -m pip install pytest klayout`.
 
 Run the stage at the typical corner and print its residue table:
 
@@ -140,7 +156,7 @@ Run the tests:
 make test
 ```
 
-`make signoff` runs every row at every corner, which takes about 140 CPU-minutes. `make layout` draws the OTA core with Magic and `make rules` measures its substrate ties and wide-metal spacing. `make crossings` runs each block's shortest bench at the crossings, outside CI. `.ci/run` installs what CI needs, builds everything, runs the tests and the sign-off, and prints `signoff/pending`.
+`make signoff` runs every row at every corner, which takes about 140 CPU-minutes. `make layout` draws the OTA core with Magic and `make rules` measures its substrate ties and wide-metal spacing. `make crossings` runs each block's shortest bench at the crossings, outside CI. `make sequencer-test` runs the sequencer's Icarus benches, which `make test` runs too, and `make flow` takes the sequencer through OpenROAD-flow-scripts into `build/flow` and prints its slack. `.ci/run` installs what CI needs, builds everything, runs the tests and the sign-off, and prints `signoff/pending`.
 
 ## CPU time
 
@@ -176,6 +192,15 @@ Each bench in `benches/` is a plain ngspice deck that says in its first lines ho
 | `noise` | .noise of the amplify phase at the real feedback factor plus the sampled kT/C, an estimate because ngspice has no periodic noise analysis |
 | `thresholds` | both comparators bisected on their own inputs, and their decision time |
 | `switch_ron` | on-resistance of every switch across the node range, and the sampling time constant (outside CI) |
+
+The sequencer has two benches of its own, which are not ngspice decks.
+
+| Bench | What it runs |
+|---|---|
+| `sequencer` | `scripts/sequencer_bench.tcl` runs `benches/sequencer_tb.sv` around the stage model with the bench phases. en rises with the clock running, gets low runts of 0.2, 1 and 50 ns after ready, high runts of the same widths while low, is dropped mid-count, then rises for good. Every clk edge checks bias_en, cm_rst, cmp_en and ready against their counts from en, and every residue taken after ready is judged against 2Vin - D*Vref to 0.6 mV. It then runs `benches/sequencer_reset_tb.sv` with en held low and the clock running, on the synthesised netlist and on the RTL. |
+| `flow` | `flow/run.tcl` takes the RTL through the stock flow with `flow/config.mk` and `flow/constraint.sdc`, times the routed design at the slow and fast corners alone with `flow/timing.tcl`, and `extract.flow` reads the reports |
+
+Icarus needs version 13, because version 12 leaves the delayed signals of the kit cells' timing checks undriven and every clocked output unknown. The flow constrains clk at 50 MHz, five times the stage's clock, and leaves en untimed because it is asynchronous and enters through the synchroniser.
 
 Both residue benches take the stage, its loads and the saved waveforms from `benches/residue_stage.spice`, and differ only in their input levels. The input levels of both residue benches are written by `benches/residue_levels.py` into `benches/residue_levels.spice` and `benches/residue_mismatch_levels.spice`, which are committed beside it. The drawn levels come from a fixed seed and stay at least 60 mV from either threshold, so exactly one decision is legal for each. Rerun the script after you change a level.
 
