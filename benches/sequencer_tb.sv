@@ -4,7 +4,7 @@
 
 module sequencer_tb;
 
-  // Edges after en for each output, counted on clk
+  // Expect each output this many clk edges after en
   localparam int SyncEdges  = 2;
   localparam int CmEdges    = SyncEdges + 3;
   localparam int CmpEdges   = CmEdges + 2;
@@ -70,6 +70,7 @@ module sequencer_tb;
   assign vinp = Vcm + vin / 2.0;
   assign vinn = Vcm - vin / 2.0;
 
+  // Count and report a failed check
   task automatic fail(input string what);
     failures++;
     $display("sequencer_tb: FAIL at %0.1f ns: %s", $realtime, what);
@@ -114,12 +115,14 @@ module sequencer_tb;
     #1 check_outputs();
   end
 
+  // Restart the count when en falls
   always @(negedge en) begin
     last_fall = $realtime;
     edges = 0;
     #0.1 check_outputs();
   end
 
+  // Compare the outputs with their counts
   task automatic check_outputs();
     logic [3:0] want;
     logic [3:0] have;
@@ -130,13 +133,14 @@ module sequencer_tb;
                      edges, have, want));
   endtask
 
-  // Outputs move only on a clk edge or the fall of en
+  // Flag an output that moves away from a clk edge or the fall of en
   always @(dut.bias_en or dut.cm_rst or dut.cmp_en or ready) begin
     if ($realtime > 1.0 && $realtime != last_clock && $realtime != last_fall)
       fail($sformatf("outputs changed to %b%b%b%b away from a clk edge or the fall of en",
                      dut.bias_en, dut.cm_rst, dut.cmp_en, ready));
   end
 
+  // Report each rise of ready
   always @(posedge ready) begin
     ready_rises++;
     $display("sequencer_tb: ready at %0.1f ns, %0d edges after en", $realtime, edges);
@@ -203,7 +207,7 @@ module sequencer_tb;
     rise(6475.0, "wake for good");
     #(8200.0 - $realtime);
 
-    // Check that every wake reached ready and enough residues were judged
+    // Check that every wake reached ready and every residue was judged
     if (ready_rises != Wakes)
       fail($sformatf("ready rose %0d times, expected %0d", ready_rises, Wakes));
     if (residues != Residues)
