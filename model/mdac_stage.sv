@@ -5,10 +5,15 @@
 module mdac_stage #(
   // OTA and amplify-phase loop
   parameter real GAIN_DB        = 80.0,
+  parameter real GAIN_FULL_DB   = 79.0,
   parameter real BETA           = 0.42,
   parameter real LOOP_BW_MHZ    = 55.0,
-  parameter real SLEW_V_PER_NS  = 0.5,
+  parameter real SLEW_V_PER_NS  = 0.1,
   parameter real OFFSET_MV      = 0.0,
+
+  // sampled input against the bench input: (1 + gain error) vin + offset
+  parameter real SAMPLE_GAIN_PPM  = 0.0,
+  parameter real SAMPLE_OFFSET_MV = 0.0,
 
   // comparators, differential input
   parameter real THR_HI_MV      = 125.0,
@@ -41,9 +46,13 @@ module mdac_stage #(
   input  real  vss
 );
 
-  localparam real Gain   = 10.0 ** (GAIN_DB / 20.0);
-  localparam real Tau    = 1.0e3 / (2.0 * 3.14159265358979 * LOOP_BW_MHZ);
-  localparam real Closed = 1.0 / (1.0 + 1.0 / (Gain * BETA));
+  // GAIN_DB holds at zero output and GAIN_FULL_DB over the full 0.5 V swing,
+  // both as output over the input that holds it.
+  localparam real FullScale   = 0.5;
+  localparam real GainZero    = 10.0 ** (GAIN_DB / 20.0);
+  localparam real GainFull    = 10.0 ** (GAIN_FULL_DB / 20.0);
+  localparam real Tau         = 1.0e3 / (2.0 * 3.14159265358979 * LOOP_BW_MHZ);
+  localparam real SlewLimited = SLEW_V_PER_NS * Tau;
 
   logic bias_en;
   logic cm_rst;
@@ -69,17 +78,34 @@ module mdac_stage #(
     .ready  (ready)
   );
 
-  // Residue settled after slewing then single-pole settling for time t
+  // OTA input that holds output v: offset plus v over the gain there
+  function automatic real ota_input(input real v);
+    real ratio;
+    ratio = v / FullScale;
+    return OFFSET_MV * 1.0e-3 + v * (1.0 / GainZero + (1.0 / GainFull - 1.0 / GainZero) * ratio * ratio);
+  endfunction
+
+  // Settled residue: that input, seen through the feedback factor, comes off the ideal
+  function automatic real closed_loop(input real ideal);
+    real v;
+    v = ideal;
+    repeat (3) v = ideal - ota_input(v) / BETA;
+    return v;
+  endfunction
+
+  // Residue after slewing then single-pole settling for time t
   function automatic real settle(input real from, input real to, input real t);
     real step;
+    real sign;
     real slewing;
     step = to - from;
-    if ($abs(step) <= SLEW_V_PER_NS * Tau)
+    sign = step > 0.0 ? 1.0 : -1.0;
+    if ($abs(step) <= SlewLimited)
       return to - step * $exp(-t / Tau);
-    slewing = ($abs(step) - SLEW_V_PER_NS * Tau) / SLEW_V_PER_NS;
+    slewing = ($abs(step) - SlewLimited) / SLEW_V_PER_NS;
     if (t < slewing)
-      return from + (step > 0.0 ? 1.0 : -1.0) * SLEW_V_PER_NS * t;
-    return to - (step > 0.0 ? 1.0 : -1.0) * SLEW_V_PER_NS * Tau * $exp(-(t - slewing) / Tau);
+      return from + sign * SLEW_V_PER_NS * t;
+    return to - sign * SlewLimited * $exp(-(t - slewing) / Tau);
   endfunction
 
   // Amplifier awake once its bias and common mode have settled
@@ -103,27 +129,28 @@ module mdac_stage #(
   always @(posedge cm_rst) cm_free_at = 1.0e30;
 
   // Sample on p1e and decide at the thresholds
+  // The top-plate switch leaves part of its channel charge on the held input, split
+  // by the input switches' resistance, which the sampling error stands for.
   // Comparators held off by cmp_en leave both outputs low, which reads as D = -1.
   always @(negedge p1e) begin
-    vin_held = vinp - vinn;
-    high = cmp_en && (vin_held * 1.0e3 > THR_HI_MV);
-    low  = cmp_en && (vin_held * 1.0e3 > THR_LO_MV);
+    vin_held = (1.0 + SAMPLE_GAIN_PPM * 1.0e-6) * (vinp - vinn) + SAMPLE_OFFSET_MV * 1.0e-3;
+    high = cmp_en && ((vinp - vinn) * 1.0e3 > THR_HI_MV);
+    low  = cmp_en && ((vinp - vinn) * 1.0e3 > THR_LO_MV);
   end
 
-  // Reset the outputs to vcm while sampling
+  // Short the outputs while sampling
   always @(posedge p1) begin
     amplifying = 1'b0;
     residue    = 0.0;
   end
 
-  // Amplify toward 2Vin - D*Vref with the closed-loop gain error and the offset
+  // Amplify toward 2Vin - D*Vref with the static error of the OTA
   always @(posedge p2) begin
     d_hi  = high;
     d_lo  = low;
     start = $realtime;
     if (awake()) begin
-      target = Closed * (2.0 * vin_held - ((high ? 1.0 : 0.0) + (low ? 1.0 : 0.0) - 1.0) * (vrefp - vrefn))
-             + OFFSET_MV * 1.0e-3 / BETA;
+      target = closed_loop(2.0 * vin_held - ((high ? 1.0 : 0.0) + (low ? 1.0 : 0.0) - 1.0) * (vrefp - vrefn));
       amplifying = 1'b1;
     end
   end

@@ -1,0 +1,158 @@
+"""Model against the transistor stage at sixteen input levels"""
+
+import argparse
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from extract import model_run, parameters, residue, spice_run
+from extract.wave import WaveformError, read_wrdata
+
+# (k + 0.5)/16 - 0.5 V for k = 0 to 15, each at least 31 mV from a threshold
+LEVELS = tuple((k + 0.5) / 16 - 0.5 for k in range(16))
+
+# First level starts after ready, as in the residue bench
+FIRST_LEVEL = model_run.DELAY + 8 * model_run.PERIOD
+
+# Inputs this close to a level are taken as that level
+LEVEL_TOLERANCE = 1e-3
+
+# The model reads on a 1 ps grid
+READ_TOLERANCE = 2e-12
+
+
+class AgreementError(Exception):
+    """The two runs cannot be compared."""
+
+
+@dataclass
+class Row:
+    vin: float
+    stage_decision: int
+    model_decision: int
+    stage_residue: float
+    model_residue: float
+
+    @property
+    def difference(self):
+        return self.model_residue - self.stage_residue
+
+
+def level_source(levels, first=FIRST_LEVEL, period=model_run.PERIOD, edge=model_run.EDGE):
+    """vin_src for the stage bench, one level a period from first (ns)."""
+    points = ["0 0 {t0} 0"]
+    for index, level in enumerate(levels):
+        points.append(f"{{t0+{index}*tper+tedge}} {level:.9g} {{t0+{index + 1}*tper}} {level:.9g}")
+    lines = ["vin vin_src 0 pwl(" + points[0], *("+ " + point for point in points[1:])]
+    lines[-1] += ")"
+    return "\n".join(lines + [f".csparam tstop={{t0+{len(levels)}*tper}}", ""])
+
+
+def model_levels(levels, first=FIRST_LEVEL, period=model_run.PERIOD, edge=model_run.EDGE):
+    """(time, level) of each model input change, at the middle of the bench's ramp, in s."""
+    return [((first + index * period + edge / 2) * 1e-9, level) for index, level in enumerate(levels)]
+
+
+def stage_conversions(conversions, levels, first=FIRST_LEVEL):
+    """The conversions of the level run, one a level in order."""
+    chosen = [conversion for conversion in conversions if conversion.time > first * 1e-9]
+    if len(chosen) != len(levels):
+        raise AgreementError(f"stage gave {len(chosen)} conversions after ready for {len(levels)} levels")
+    for conversion, level in zip(chosen, levels):
+        if abs(conversion.vin - level) > LEVEL_TOLERANCE:
+            raise AgreementError(
+                f"stage sampled {conversion.vin * 1e3:.3f} mV at {conversion.time * 1e9:.2f} ns "
+                f"for the level {level * 1e3:.3f} mV"
+            )
+    return chosen
+
+
+def agreement(conversions, readings, levels):
+    """Rows of both residues at each level, and the largest difference in V."""
+    if len(readings) != len(conversions) or len(conversions) != len(levels):
+        raise AgreementError(
+            f"{len(conversions)} stage conversions, {len(readings)} model readings, {len(levels)} levels"
+        )
+    rows = []
+    for conversion, reading, level in zip(conversions, readings, levels):
+        if abs(reading.time - conversion.time) > READ_TOLERANCE:
+            raise AgreementError(
+                f"model read at {reading.time * 1e9:.4f} ns, stage at {conversion.time * 1e9:.4f} ns"
+            )
+        if not reading.ready:
+            raise AgreementError(f"model not ready at {reading.time * 1e9:.2f} ns")
+        rows.append(Row(level, conversion.decision, reading.decision, conversion.residue, reading.residue))
+    worst = max(abs(row.difference) for row in rows)
+    return rows, worst
+
+
+def table(rows):
+    lines = [f"{'vin_mv':>10} {'d_stage':>7} {'d_model':>7} {'stage_mv':>10} {'model_mv':>10} {'diff_uv':>8}"]
+    for row in rows:
+        lines.append(
+            f"{row.vin * 1e3:10.4f} {row.stage_decision:+7d} {row.model_decision:+7d} "
+            f"{row.stage_residue * 1e3:10.4f} {row.model_residue * 1e3:10.4f} {row.difference * 1e6:8.2f}"
+        )
+    return "\n".join(lines)
+
+
+def run_stage(folder, levels, files=None):
+    """Transistor stage at the levels; returns (conversions, spice_run.Run)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "model_levels.spice").write_text(level_source(levels))
+    run = spice_run.run("model_stage", "benches/model_stage.sp", folder, files=files, minutes=40)
+    try:
+        wave = read_wrdata(folder / "residue.txt", residue.COLUMNS)
+        conversions = residue.extract(wave).conversions
+    except WaveformError as error:
+        raise AgreementError(str(error)) from None
+    return stage_conversions(conversions, levels), run
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m extract.model", description=__doc__)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default: $SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+    if not arguments.folder:
+        print("model: error: no run folder; set SIGNOFF_DIR or give --folder", file=sys.stderr)
+        return 1
+    folder = Path(arguments.folder)
+
+    try:
+        # Measure the parameters at this corner
+        runs = []
+        measured = parameters.measure(folder / "blocks", runs=runs)
+        print("model: parameters measured", flush=True)
+
+        # Run the transistor stage at the sixteen levels
+        conversions, stage_run = run_stage(folder / "stage", LEVELS)
+
+        # Run the model at the same levels and read it at the stage's instants
+        readings, model_cpu = model_run.run(
+            folder / "model", measured.overrides(), model_levels(LEVELS),
+            [conversion.time for conversion in conversions],
+        )
+        rows, worst = agreement(conversions, readings, LEVELS)
+    except (spice_run.SpiceError, parameters.ParameterError, model_run.ModelError, AgreementError) as error:
+        print(f"model: error: {error}", file=sys.stderr)
+        return 1
+
+    # Report
+    blocks_cpu = sum(run.cpu_seconds for run in runs)
+    print(table(rows))
+    print(measured.report())
+    for run in runs:
+        print(f"cpu_{run.name}_s = {run.cpu_seconds:.1f}")
+    print(f"cpu_blocks_s = {blocks_cpu:.1f}")
+    print(f"cpu_stage_s = {stage_run.cpu_seconds:.1f}")
+    print(f"cpu_model_s = {model_cpu:.2f}")
+    print(f"cpu_total_s = {blocks_cpu + stage_run.cpu_seconds + model_cpu:.1f}")
+    print(f"decision_mismatches = {sum(row.stage_decision != row.model_decision for row in rows)}")
+    print(f"agreement_mv = {worst * 1e3:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,161 @@
+"""Model parameter extraction tests"""
+
+import math
+
+import numpy as np
+import pytest
+
+from extract import parameters
+from extract.parameters import ParameterError
+
+NS = 1e-9
+
+
+def held_input(vout, gain_zero, gain_full, offset):
+    """Input that holds vout for 1/A = 1/A0 + b v^2, with A at 0.5 V equal to gain_full."""
+    curvature = (1 / gain_full - 1 / gain_zero) / 0.25
+    return offset + vout * (1 / gain_zero + curvature * vout**2)
+
+
+def points(gain_zero=10000.0, gain_full=8000.0, offset=0.3e-3, order=parameters.GAIN_LEVELS):
+    return [(level, level, held_input(level, gain_zero, gain_full, offset)) for level in order]
+
+
+def log_of(triples):
+    return "".join(f"gain_point {t:g} {v:.9g} {i:.9g}\n" for t, v, i in triples)
+
+
+def test_gain_points_are_read():
+    triples = points()
+    read = parameters.gain_points("Circuit: x\n" + log_of(triples) + "done\n")
+    assert len(read) == len(triples)
+    for got, want in zip(read, triples):
+        assert got == pytest.approx(want, rel=1e-8)
+
+
+def test_garbled_gain_point_fails():
+    with pytest.raises(ParameterError):
+        parameters.gain_points("gain_point 0.25 0.25 abc\n")
+
+
+def test_known_gain_and_offset():
+    gain_db, gain_full_db, offset_mv = parameters.gain_fit(points())
+    assert gain_db == pytest.approx(80.0, abs=1e-6)
+    assert gain_full_db == pytest.approx(20 * math.log10(8000.0), abs=1e-6)
+    assert offset_mv == pytest.approx(0.3, abs=1e-9)
+
+
+def test_negative_offset_keeps_its_sign():
+    _, _, offset_mv = parameters.gain_fit(points(offset=-0.2e-3))
+    assert offset_mv == pytest.approx(-0.2, abs=1e-9)
+
+
+def test_gain_halved_is_caught():
+    gain_db, _, _ = parameters.gain_fit(points(gain_zero=5000.0, gain_full=4000.0))
+    assert gain_db == pytest.approx(80.0 - 20 * math.log10(2), abs=1e-6)
+
+
+def test_gain_in_either_order():
+    forward = parameters.gain_fit(points())
+    backward = parameters.gain_fit(points(order=parameters.GAIN_LEVELS[::-1]))
+    assert backward == pytest.approx(forward, abs=1e-9)
+
+
+def test_unequal_sides_give_the_secant():
+    # The + side holds with 1.5 times the input of the - side, offset removed
+    triples = points(offset=0.0)
+    uneven = [(t, v, i * (1.5 if t > 0 else 1.0)) for t, v, i in triples]
+    _, gain_full_db, _ = parameters.gain_fit(uneven)
+    secant = (held_input(0.5, 1e4, 8e3, 0) * 1.5 - held_input(-0.5, 1e4, 8e3, 0)) / 1.0
+    assert gain_full_db == pytest.approx(-20 * math.log10(secant), abs=1e-6)
+
+
+def test_inverted_gain_fails():
+    with pytest.raises(ParameterError):
+        parameters.gain_fit([(t, v, -i) for t, v, i in points(offset=0.0)])
+
+
+def test_missing_level_fails():
+    with pytest.raises(ParameterError):
+        parameters.gain_fit(points()[:-1])
+
+
+def test_missed_target_fails():
+    triples = points()
+    triples[2] = (0.5, 0.49, triples[2][2])
+    with pytest.raises(ParameterError):
+        parameters.gain_fit(triples)
+
+
+def ramp(slope, final=0.5, start=2 * NS, stop=60 * NS, kick=0.0):
+    """A step from zero at slope (V/ns) to final, optionally kicked the other way first."""
+    time = np.arange(0, stop, 10e-12)
+    values = np.clip((time - start) / NS * slope * np.sign(final), -abs(final), abs(final))
+    values = np.where(time < start, 0.0, values)
+    if kick:
+        values = values + np.where((time > start - 1 * NS) & (time < start), -kick * np.sign(final), 0.0)
+    return time, values
+
+
+def test_slew_of_a_ramp():
+    assert parameters.slew_rate(*ramp(0.1)) == pytest.approx(0.1, rel=1e-3)
+
+
+def test_slew_doubled_is_caught():
+    assert parameters.slew_rate(*ramp(0.2)) == pytest.approx(0.2, rel=1e-3)
+
+
+def test_falling_step_reads_positive():
+    assert parameters.slew_rate(*ramp(0.1, final=-0.5)) == pytest.approx(0.1, rel=1e-3)
+
+
+def test_kick_before_the_step_is_left_out():
+    time, values = ramp(0.1, kick=0.2)
+    assert parameters.slew_rate(time, values) == pytest.approx(0.1, rel=1e-3)
+
+
+def test_exponential_step_reads_its_fastest_part():
+    tau = 3 * NS
+    time = np.arange(0, 60 * NS, 10e-12)
+    values = 0.5 * (1 - np.exp(-time / tau))
+    # The fastest window starts at 10%, where the slope is 0.45 V / tau
+    window = parameters.SLEW_WINDOW
+    expected = 0.45 * (1 - math.exp(-window / tau)) / window * 1e-9
+    assert parameters.slew_rate(time, values) == pytest.approx(expected, rel=2e-3)
+
+
+def test_step_too_small_fails():
+    time = np.arange(0, 60 * NS, 10e-12)
+    with pytest.raises(ParameterError):
+        parameters.slew_rate(time, np.where(time > 30 * NS, 1e-4, 0.0))
+
+
+def test_step_without_a_start_fails():
+    time = np.arange(0, 60 * NS, 10e-12)
+    with pytest.raises(ParameterError):
+        parameters.slew_rate(time, np.full(time.size, 0.5))
+
+
+def test_threshold_is_the_middle():
+    assert parameters.threshold(0.124414, 0.125) == pytest.approx(124.707, abs=1e-3)
+
+
+def test_threshold_at_the_search_edge_fails():
+    with pytest.raises(ParameterError):
+        parameters.threshold(0.199414, 0.2)
+    with pytest.raises(ParameterError):
+        parameters.threshold(0.05, 0.050586)
+
+
+def test_threshold_from_a_swapped_interval_fails():
+    with pytest.raises(ParameterError):
+        parameters.threshold(0.125, 0.124414)
+
+
+def test_overrides_use_model_names():
+    measured = parameters.Parameters(80, 79, 0.41, 55, 0.1, 0.01, 120, -0.002, 124.7, -124.1)
+    assert measured.overrides() == {
+        "GAIN_DB": 80, "GAIN_FULL_DB": 79, "BETA": 0.41, "LOOP_BW_MHZ": 55,
+        "SLEW_V_PER_NS": 0.1, "OFFSET_MV": 0.01, "SAMPLE_GAIN_PPM": 120,
+        "SAMPLE_OFFSET_MV": -0.002, "THR_HI_MV": 124.7, "THR_LO_MV": -124.1,
+    }
