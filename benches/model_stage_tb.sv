@@ -11,6 +11,7 @@ module model_stage_tb #(
   parameter real OFFSET_MV     = 0.0,
   parameter real SAMPLE_GAIN_PPM  = 0.0,
   parameter real SAMPLE_OFFSET_MV = 0.0,
+  parameter real REF_GAIN_PPM     = 0.0,
   parameter real THR_HI_MV     = 125.0,
   parameter real THR_LO_MV     = -125.0
 );
@@ -47,6 +48,7 @@ module model_stage_tb #(
     .OFFSET_MV    (OFFSET_MV),
     .SAMPLE_GAIN_PPM (SAMPLE_GAIN_PPM),
     .SAMPLE_OFFSET_MV(SAMPLE_OFFSET_MV),
+    .REF_GAIN_PPM    (REF_GAIN_PPM),
     .THR_HI_MV    (THR_HI_MV),
     .THR_LO_MV    (THR_LO_MV)
   ) dut (

@@ -43,6 +43,7 @@ class Parameters:
     offset_mv: float
     sample_gain_ppm: float
     sample_offset_mv: float
+    ref_gain_ppm: float
     thr_hi_mv: float
     thr_lo_mv: float
 
@@ -134,6 +135,18 @@ def sampling_error(steps, gain_db, gain_full_db, beta, offset_mv):
     return (slope - 1) * 1e6, (held[0] - slope * first) * 1e3
 
 
+def reference_error(level, vref, residue, gain_db, gain_full_db, beta, offset_mv, sample_gain_ppm,
+                    sample_offset_mv):
+    """Gain error in ppm of the reference that reaches the network, from a D = +1 conversion.
+
+    The residue, less the OTA's static error, is taken back to the DAC level that
+    gives it from the held input.
+    """
+    held = (1 + sample_gain_ppm * 1e-6) * level + sample_offset_mv * 1e-3
+    ideal = residue - (closed_loop(residue, gain_db, gain_full_db, beta, offset_mv) - residue)
+    return ((2 * held - ideal) / vref - 1) * 1e6
+
+
 def step_reading(wave):
     """Input held as p1e falls, residue AMPLIFY_WINDOW after p2 rises, and the slew rate."""
     sampled = wave.edges("p1e", "fall")
@@ -214,20 +227,25 @@ def measure(folder, files=None, runs=None):
     if not 0 < beta < 1 or loop_bw_mhz <= 0:
         raise ParameterError(f"loop run gives beta {beta:g} and bandwidth {loop_bw_mhz:g} MHz")
 
-    # Slew rate and sampling error from a conversion each way
+    # Slew rate and sampling error from a D = 0 conversion each way, reference from D = +1
     run = spice_run.run("model_step", "benches/model_step.sp", folder / "step", files=files)
     runs.append(run)
-    readings = []
-    for side in ("rise", "fall"):
+    readings = {}
+    for case in ("rise", "fall", "reference"):
         try:
-            wave = read_wrdata(folder / "step" / f"step_{side}.txt", ("time", "vres", "vin", "p1e", "p2", "vdd"))
+            wave = read_wrdata(
+                folder / "step" / f"step_{case}.txt", ("time", "vres", "vin", "vref", "p1e", "p2", "vdd")
+            )
         except WaveformError as error:
             raise ParameterError(str(error)) from None
-        readings.append(step_reading(wave))
-    slew = min(reading[2] for reading in readings)
+        readings[case] = step_reading(wave) + (float(wave["vref"][-1]),)
+    slew = min(readings["rise"][2], readings["fall"][2])
+    static = (gain_db, gain_full_db, beta, offset_mv)
     sample_gain_ppm, sample_offset_mv = sampling_error(
-        [reading[:2] for reading in readings], gain_db, gain_full_db, beta, offset_mv
+        [readings[case][:2] for case in ("rise", "fall")], *static
     )
+    level, residue, _, vref = readings["reference"]
+    ref_gain_ppm = reference_error(level, vref, residue, *static, sample_gain_ppm, sample_offset_mv)
 
     # Comparator thresholds
     names = ("thr_hi_low", "thr_hi_high", "thr_lo_low", "thr_lo_high")
@@ -239,5 +257,5 @@ def measure(folder, files=None, runs=None):
 
     return Parameters(
         gain_db, gain_full_db, beta, loop_bw_mhz, slew, offset_mv, sample_gain_ppm, sample_offset_mv,
-        thr_hi, thr_lo,
+        ref_gain_ppm, thr_hi, thr_lo,
     )

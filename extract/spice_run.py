@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # Lines of a log that void a run
 ERROR_LINE = re.compile(
     r"^\s*(error\b|fatal\b|error:)|simulation\(s\) aborted|timestep too small|"
-    r"no such command|unable to open|undefined parameter|too (few|many) parameters",
+    r"no such command|unable to open|undefined parameter|too (few|many) parameters|transient op started",
     re.IGNORECASE,
 )
 

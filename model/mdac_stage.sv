@@ -15,6 +15,9 @@ module mdac_stage #(
   parameter real SAMPLE_GAIN_PPM  = 0.0,
   parameter real SAMPLE_OFFSET_MV = 0.0,
 
+  // reference at the sampling capacitors against the bench's
+  parameter real REF_GAIN_PPM     = 0.0,
+
   // comparators, differential input
   parameter real THR_HI_MV      = 125.0,
   parameter real THR_LO_MV      = -125.0,
@@ -150,7 +153,8 @@ module mdac_stage #(
     d_lo  = low;
     start = $realtime;
     if (awake()) begin
-      target = closed_loop(2.0 * vin_held - ((high ? 1.0 : 0.0) + (low ? 1.0 : 0.0) - 1.0) * (vrefp - vrefn));
+      target = closed_loop(2.0 * vin_held - ((high ? 1.0 : 0.0) + (low ? 1.0 : 0.0) - 1.0)
+                           * (1.0 + REF_GAIN_PPM * 1.0e-6) * (vrefp - vrefn));
       amplifying = 1'b1;
     end
   end

@@ -153,9 +153,58 @@ def test_threshold_from_a_swapped_interval_fails():
 
 
 def test_overrides_use_model_names():
-    measured = parameters.Parameters(80, 79, 0.41, 55, 0.1, 0.01, 120, -0.002, 124.7, -124.1)
+    measured = parameters.Parameters(80, 79, 0.41, 55, 0.1, 0.01, 120, -0.002, -70, 124.7, -124.1)
     assert measured.overrides() == {
         "GAIN_DB": 80, "GAIN_FULL_DB": 79, "BETA": 0.41, "LOOP_BW_MHZ": 55,
         "SLEW_V_PER_NS": 0.1, "OFFSET_MV": 0.01, "SAMPLE_GAIN_PPM": 120,
-        "SAMPLE_OFFSET_MV": -0.002, "THR_HI_MV": 124.7, "THR_LO_MV": -124.1,
+        "SAMPLE_OFFSET_MV": -0.002, "REF_GAIN_PPM": -70, "THR_HI_MV": 124.7, "THR_LO_MV": -124.1,
     }
+
+
+STATIC = (80.0, 78.0, 0.4, 0.05)
+
+
+def model_residue(level, decision, sample_gain_ppm=0.0, sample_offset_mv=0.0, ref_gain_ppm=0.0, vref=0.5):
+    held = (1 + sample_gain_ppm * 1e-6) * level + sample_offset_mv * 1e-3
+    return parameters.closed_loop(2 * held - decision * vref * (1 + ref_gain_ppm * 1e-6), *STATIC)
+
+
+def test_closed_loop_by_hand():
+    # 80 dB flat and no offset: v = 0.5 / (1 + 1 / (1e4 * 0.4))
+    assert parameters.closed_loop(0.5, 80.0, 80.0, 0.4, 0.0) == pytest.approx(0.5 / 1.00025, abs=1e-10)
+    assert parameters.closed_loop(0.0, 80.0, 80.0, 0.4, 0.1) == pytest.approx(-0.1e-3 / 0.4 / 1.00025, abs=1e-10)
+
+
+@pytest.mark.parametrize("gain_ppm, offset_mv", [(120.0, 0.003), (-140.0, -0.004)])
+def test_sampling_error_is_recovered(gain_ppm, offset_mv):
+    steps = [(level, model_residue(level, 0, gain_ppm, offset_mv)) for level in (0.25, -0.25)]
+    found_ppm, found_mv = parameters.sampling_error(steps, *STATIC)
+    assert found_ppm == pytest.approx(gain_ppm, abs=0.5)
+    assert found_mv == pytest.approx(offset_mv, abs=1e-5)
+
+
+def test_sampling_error_in_either_order():
+    steps = [(level, model_residue(level, 0, 120.0, 0.003)) for level in (0.25, -0.25)]
+    assert parameters.sampling_error(steps[::-1], *STATIC) == pytest.approx(
+        parameters.sampling_error(steps, *STATIC), abs=1e-9
+    )
+
+
+def test_sampling_error_needs_two_distinct_levels():
+    with pytest.raises(ParameterError):
+        parameters.sampling_error([(0.25, 0.5)], *STATIC)
+    with pytest.raises(ParameterError):
+        parameters.sampling_error([(0.25, 0.5), (0.24, 0.48)], *STATIC)
+
+
+@pytest.mark.parametrize("ref_ppm", [-72.0, 150.0])
+def test_reference_error_is_recovered(ref_ppm):
+    residue = model_residue(0.375, 1, 110.0, 0.002, ref_ppm)
+    found = parameters.reference_error(0.375, 0.5, residue, *STATIC, 110.0, 0.002)
+    assert found == pytest.approx(ref_ppm, abs=0.5)
+
+
+def test_reference_error_follows_the_bench_reference():
+    residue = model_residue(0.375, 1, ref_gain_ppm=0.0, vref=0.49)
+    assert parameters.reference_error(0.375, 0.49, residue, *STATIC, 0.0, 0.0) == pytest.approx(0.0, abs=0.5)
+    assert parameters.reference_error(0.375, 0.5, residue, *STATIC, 0.0, 0.0) == pytest.approx(-2e4, rel=1e-3)
