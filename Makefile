@@ -71,10 +71,11 @@ typical: all
 ron-sweep: all
 	signoff sim sweeps/ron.toml switch_ron --corner ss_cold
 
-# Residue and offset at reltol 1e-5, against the 1e-4 of the sign-off runs
+# Residue, offset and model agreement at reltol 1e-5, against the 1e-4 of the sign-off runs
 reltol-check: all
 	signoff sim sweeps/reltol.toml residue --corner tt
 	signoff sim sweeps/reltol.toml offset --corner tt
+	signoff sim sweeps/reltol.toml model --corner tt
 
 # Shortest bench of each block at the crossings, outside CI
 # Two runs at a time, and no mismatch samples, since each case runs once.

@@ -1,0 +1,164 @@
+Real-number model
+=================
+
+``model/mdac_stage.sv`` is a real-number SystemVerilog model of the stage with the macro's own ports. It wakes up through the sequencer RTL itself (``rtl/sequencer.sv``), so you simulate it in Icarus with the kit's standard-cell models ``sg13g2_stdcell.v`` and ``sg13g2_udp.v``. Icarus prints "sorry: ifnone" for the specify blocks of those models, which you can ignore.
+
+Each conversion follows the stage's equations:
+
+1. As p1e falls, the model holds the input, vin_held = (1 + SAMPLE_GAIN_PPM * 1e-6) * Vin + SAMPLE_OFFSET_MV, and the comparators decide D at THR_HI_MV and THR_LO_MV.
+2. As p2 rises, the target becomes the residue 2 * vin_held - D * Vref * (1 + REF_GAIN_PPM * 1e-6), less the OTA's static error seen through the feedback factor. The OTA needs the input OFFSET_MV + v * (1/A0 + b * v^2) to hold output v, with A0 from GAIN_DB and the gain over the full 0.5 V swing from GAIN_FULL_DB, and that input divided by BETA comes off the target.
+3. The output slews at SLEW_V_PER_NS from zero, then settles with the single time constant 1 / (2 pi LOOP_BW_MHZ), until p2e falls and the residue is held.
+
+The output is shorted to vcm while p1 is high, and the model amplifies only once bias and common mode have settled after the sequencer's bias_en and cm_rst.
+
+Parameters
+----------
+
+Every parameter is measured at the corner by a block run through the sign-off's header and netlist, so the drawn ``ota_core`` is simulated extracted. The switches, comparators and clocking are schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Block run
+   * - GAIN_DB, GAIN_FULL_DB
+     - OTA gain at zero output and over +-0.5 V, as output over the input that holds it
+     - ``benches/model_gain.sp``: ota_core in the two servos of the ``ota_gain`` bench at 0, +-0.25 and +-0.5 V output
+   * - OFFSET_MV
+     - differential input that holds the output at zero
+     - ``benches/model_gain.sp``
+   * - BETA, LOOP_BW_MHZ
+     - amplify-phase feedback factor at 1 MHz, and beta times the unity-gain frequency
+     - ``benches/model_loop.sp``, the differential half of the ``loop`` bench
+   * - SLEW_V_PER_NS
+     - fastest change of the output over 0.5 ns between 10% and 90% of a 0.5 V step, the slower of the two steps
+     - ``benches/model_step.sp``
+   * - SAMPLE_GAIN_PPM, SAMPLE_OFFSET_MV
+     - held input against the bench input
+     - ``benches/model_step.sp``, conversions of +0.25 V and -0.25 V with D held at 0
+   * - REF_GAIN_PPM
+     - reference at the sampling capacitors against the bench's
+     - ``benches/model_step.sp``, a conversion of +0.375 V with D held at +1
+   * - THR_HI_MV, THR_LO_MV
+     - comparator thresholds, differential
+     - ``benches/model_thresholds.sp``, both comparators bisected to 0.6 mV
+
+The sampling and reference errors are needed because the top-plate switch leaves part of its channel charge on the held input, split between the sides by the input switches' resistance, which follows the input. ``extract.parameters`` takes each step residue back to the held input, or to the DAC level, that gives it once the OTA's static error is removed.
+
+Model against transistors
+-------------------------
+
+The ``model`` bench (``python3 -m extract.model``, in ``signoff/parts/model.toml``) measures the parameters, runs the transistor stage through ``benches/model_stage.sp`` at the 16 levels (k + 0.5)/16 - 0.5 V for k = 0 to 15, one conversion each after ready, and runs the model with the same phase timing in Icarus (``benches/model_stage_tb.sv``). Both residues are read at the instant where the stage's p2e has fallen through 99% of vdd, as ``extract.residue`` reads it. ``agreement_mv`` is the largest difference of the raw residues, with no offset removed, and the bench prints every parameter and the CPU seconds of each run. It shares no result with another bench. The row ``model_agreement`` holds it to 0.3 mV at every corner.
+
+The figures below come from ``signoff sim signoff/firmdac.toml model --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_low -j 3``, run on 2026-12-25 with the OTA core extracted from its layout and the switches, comparators, clocking and sequencer as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_hot_low
+   * - agreement_mv (at most 0.3)
+     - 0.0099
+     - 0.0605
+     - 0.0095
+     - 0.0108
+     - 0.0154
+   * - GAIN_DB
+     - 81.41
+     - 81.29
+     - 77.42
+     - 80.35
+     - 78.83
+   * - GAIN_FULL_DB
+     - 81.02
+     - 80.81
+     - 76.79
+     - 79.95
+     - 78.16
+   * - BETA
+     - 0.4153
+     - 0.4215
+     - 0.4225
+     - 0.4074
+     - 0.4069
+   * - LOOP_BW_MHZ
+     - 55.69
+     - 51.74
+     - 42.97
+     - 55.20
+     - 54.34
+   * - SLEW_V_PER_NS
+     - 0.0948
+     - 0.0769
+     - 0.0876
+     - 0.1179
+     - 0.1144
+   * - SAMPLE_GAIN_PPM
+     - 103.9
+     - 189.4
+     - -30.1
+     - -105.4
+     - -140.1
+   * - SAMPLE_OFFSET_MV
+     - 0.0030
+     - 0.0015
+     - 0.0022
+     - 0.0050
+     - 0.0043
+   * - REF_GAIN_PPM
+     - -76.2
+     - 13.5
+     - -113.6
+     - -105.3
+     - -134.6
+   * - THR_HI_MV
+     - 124.71
+     - 124.71
+     - 125.29
+     - 125.29
+     - 125.29
+   * - THR_LO_MV
+     - -124.12
+     - -124.71
+     - -124.71
+     - -124.71
+     - -124.71
+   * - CPU seconds, block runs
+     - 135
+     - 133
+     - 122
+     - 125
+     - 121
+   * - CPU seconds, stage
+     - 451
+     - 473
+     - 451
+     - 423
+     - 397
+   * - CPU seconds, whole bench
+     - 587
+     - 607
+     - 573
+     - 548
+     - 518
+
+OFFSET_MV reads below 1 nV at every corner, because the drawn core has no mismatch in these runs. The model runs in Icarus in under 0.1 CPU-second. Of the block runs, ``model_step`` takes 68 to 75 CPU-seconds, ``model_thresholds`` 28 to 32, ``model_gain`` 20 to 23 and ``model_loop`` 3 to 6.
+
+At ss_cold the difference follows the input as a cubic within each decision, from -61 to +57 uV, because the held input is no longer linear in the input there and the model draws its sampling error as a straight line through +-0.25 V. At the other corners the largest difference lies between 9.5 and 15.4 uV.
+
+Converter
+---------
+
+The ``converter`` bench (``python3 -m extract.converter``) measures the parameters with its own block runs and converts a coherent record with the model stage: 4096 samples at 10 MS/s of a sine of 409 cycles (0.9985 MHz) at -0.5 dBFS. An ideal 9-bit back end quantises each residue over +-0.5 V into B, and the output code is B + 256 (D + 1), so one bit of overlap absorbs the comparators' errors. ``extract.spectrum`` takes the SNDR from the FFT of the codes, with DC left out and every bin but the sine's counted as noise and distortion. ``converter.sndr_db`` is a model figure and is held to the stretch row of 59 dB.
+
+RESULTS_CONVERTER
+
+Planted fault
+-------------
+
+``tests/faults/miller_pieces_doubled.patch`` draws each Miller capacitor from four pieces where it takes two, and sizes the schematic to match. The loop bandwidth that the model takes from its block runs halves. The fault is listed in ``signoff/parts/model.toml`` against the ``loop_bandwidth`` row, because the ``loop`` bench takes seconds at each corner. On a patched copy, ``signoff sim signoff/firmdac.toml loop`` read 28.7 MHz at tt and 22.2 MHz at ss_hot on the extracted core, against at least 37 MHz.

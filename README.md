@@ -126,7 +126,7 @@ At reltol = 1e-5, ten times tighter than the sign-off runs (`signoff sim sweeps/
 
 ## Getting started
 
-You need ngspice 45, xschem, Yosys, Magic, Python 3 with NumPy and the klayout module, the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the sign-off command that this project needs to judge its rows. Only a SIGNOFF PASS from `signoff` is signed off. Install the test runner and the layout reader with `python3 -m pip install pytest klayout`.
+You need ngspice 45, xschem, Yosys, Magic, Icarus Verilog 13, Python 3 with NumPy and the klayout module, the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the sign-off command that this project needs to judge its rows. Only a SIGNOFF PASS from `signoff` is signed off. Install the test runner and the layout reader with `python3 -m pip install pytest klayout`.
 
 Run the stage at the typical corner and print its residue table:
 
@@ -176,9 +176,11 @@ Each bench in `benches/` is a plain ngspice deck that says in its first lines ho
 | `noise` | .noise of the amplify phase at the real feedback factor plus the sampled kT/C, an estimate because ngspice has no periodic noise analysis |
 | `thresholds` | both comparators bisected on their own inputs, and their decision time |
 | `switch_ron` | on-resistance of every switch across the node range, and the sampling time constant (outside CI) |
+| `model` | a command bench: block runs for the model's parameters, the stage at 16 levels and the real-number model in Icarus at the same levels; prints the largest residue difference |
+| `converter` | a command bench: block runs for the model's parameters, then a 10-bit converter of the model stage with an ideal back end on a 1 MHz sine; prints the SNDR, a model figure |
 
 Both residue benches take the stage, its loads and the saved waveforms from `benches/residue_stage.spice`, and differ only in their input levels. The input levels of both residue benches are written by `benches/residue_levels.py` into `benches/residue_levels.spice` and `benches/residue_mismatch_levels.spice`, which are committed beside it. The drawn levels come from a fixed seed and stay at least 60 mV from either threshold, so exactly one decision is legal for each. Rerun the script after you change a level.
 
 ## Design documents
 
-`doc/datasheet.rst` describes the pins, the timing, power-down and wake-up, and the characteristics, with plots written by `scripts/plots.py` (which needs matplotlib) from the sign-off waveforms. `doc/design_review.rst` holds the review of the plan and the cases found later, each with the test or run that covers it. `doc/design_notes.rst` keeps each design failure met so far, with its cause and fix.
+`doc/model.rst` describes the real-number model, the block runs that give its parameters, and the `model` and `converter` benches. `doc/datasheet.rst` describes the pins, the timing, power-down and wake-up, and the characteristics, with plots written by `scripts/plots.py` (which needs matplotlib) from the sign-off waveforms. `doc/design_review.rst` holds the review of the plan and the cases found later, each with the test or run that covers it. `doc/design_notes.rst` keeps each design failure met so far, with its cause and fix.
