@@ -156,7 +156,36 @@ Converter
 
 The ``converter`` bench (``python3 -m extract.converter``) measures the parameters with its own block runs and converts a coherent record with the model stage: 4096 samples at 10 MS/s of a sine of 409 cycles (0.9985 MHz) at -0.5 dBFS. An ideal 9-bit back end quantises each residue over +-0.5 V into B, and the output code is B + 256 (D + 1), so one bit of overlap absorbs the comparators' errors. ``extract.spectrum`` takes the SNDR from the FFT of the codes, with DC left out and every bin but the sine's counted as noise and distortion. ``converter.sndr_db`` is a model figure and is held to the stretch row of 59 dB.
 
-RESULTS_CONVERTER
+``signoff sim signoff/firmdac.toml converter``, run on 2026-12-25 at each corner with the block runs on the extracted core, gave these model figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_hot_low
+   * - sndr_db (stretch, at least 59)
+     - 61.45
+     - 61.47
+     - 61.36
+     - 61.37
+     - 61.34
+   * - CPU seconds
+     - 133
+     - 135
+     - 125
+     - 124
+     - 117
+
+``extract.spectrum`` gives 61.45 dB for an ideal 10-bit quantiser of the same record, so the model stage costs at most 0.11 dB. The model itself takes about 4 CPU-seconds for the 4096 conversions.
+
+Tolerance
+---------
+
+``signoff sim sweeps/reltol.toml model --corner tt`` runs the bench at reltol = 1e-5, ten times tighter than the sign-off runs. It gave agreement_mv = 0.0099, the same as at 1e-4. No stage residue moved by more than 5.5 uV and no difference by more than 5.3 uV. The block runs and the stage took 957 CPU-seconds there. The run has not been repeated at the other corners.
 
 Planted fault
 -------------

@@ -58,7 +58,7 @@ Every figure in the first two tables comes from `signoff run signoff/firmdac.tom
 | power at 10 MS/s (mW) | at most 3.6 | 1.31 | | | | |
 | output noise, stretch (uV rms) | at most 300 | **347** | **336** | **385** | **405** | **406** |
 
-Bold figures miss their limit. Empty cells belong to rows that the specification sets at one corner only. The noise row is a stretch row and an estimate from .noise plus kT/C, since ngspice has no periodic noise analysis. The common mode settles within 1 mV one conversion later at ss_cold, ss_hot and ff_hot_low than at the other corners, 25 ns inside the limit. The rows that are not built yet (the model, the sequencer's benches and flow) and every figure still missed are listed in `signoff/pending`, which CI prints.
+Bold figures miss their limit. Empty cells belong to rows that the specification sets at one corner only. The noise row is a stretch row and an estimate from .noise plus kT/C, since ngspice has no periodic noise analysis. The common mode settles within 1 mV one conversion later at ss_cold, ss_hot and ff_hot_low than at the other corners, 25 ns inside the limit. The rows that are not built yet (the sequencer's benches and flow) and every figure still missed are listed in `signoff/pending`, which CI prints.
 
 Rows of the project's own, from the same run:
 
@@ -158,7 +158,9 @@ Each ngspice run is single-threaded. The times below are the wall-clock seconds 
 | `loop` | one a corner | 7 to 12 |
 | `offset` | thirty seeds at tt | 3 to 6 |
 
-These add up to about 140 CPU-minutes for `signoff/firmdac.toml`, whose spec check took 19 minutes of wall-clock time. `signoff/ota_core.toml` adds 3.5 minutes. The whole `.ci/run`, from install to the list of open items, took 22 min 51 s of wall-clock time and 154 CPU-minutes.
+The `model` and `converter` benches came later and were not in that run. In `signoff sim` runs three at a time on 2026-12-25, `model` took 518 to 607 CPU-seconds a corner, of which 121 to 135 went to its block runs and 397 to 473 to the stage, and `converter` took 117 to 135 CPU-seconds a corner, nearly all of it in its block runs. They add about 58 CPU-minutes over the five corners.
+
+Without them, the benches above add up to about 140 CPU-minutes for `signoff/firmdac.toml`, whose spec check took 19 minutes of wall-clock time. `signoff/ota_core.toml` adds 3.5 minutes. The whole `.ci/run`, from install to the list of open items, took 22 min 51 s of wall-clock time and 154 CPU-minutes.
 
 ## Benches
 
