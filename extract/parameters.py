@@ -156,8 +156,8 @@ def step_reading(wave):
     read = amplify[0] + AMPLIFY_WINDOW
     if read > wave.time[-1] + 1e-12:
         raise ParameterError(f"{wave.source}: run ends before the read at {read * 1e9:.2f} ns")
-    after = wave.time >= amplify[0]
-    slew = slew_rate(wave.time[after], wave["vres"][after])
+    window = (wave.time >= amplify[0]) & (wave.time <= read)
+    slew = slew_rate(wave.time[window], wave["vres"][window])
     return float(wave.at("vin", sampled[0])), float(wave.at("vres", min(read, wave.time[-1]))), slew
 
 

@@ -208,3 +208,44 @@ def test_reference_error_follows_the_bench_reference():
     residue = model_residue(0.375, 1, ref_gain_ppm=0.0, vref=0.49)
     assert parameters.reference_error(0.375, 0.49, residue, *STATIC, 0.0, 0.0) == pytest.approx(0.0, abs=0.5)
     assert parameters.reference_error(0.375, 0.5, residue, *STATIC, 0.0, 0.0) == pytest.approx(-2e4, rel=1e-3)
+
+
+def step_wave(vin=0.25, final=0.5, slope=0.1, with_p2=True):
+    """A step run: vin held through p1e's fall at 49 ns, then a ramp from p2's rise at 53 ns.
+
+    vin jumps after p1e falls and vres jumps 50 ns after p2 rises, so reading
+    either at another edge gives another value.
+    """
+    from waveforms import Builder
+
+    build = Builder(110 * NS)
+    build.pulses("p1e", 1.2, [(4 * NS, 49 * NS)])
+    build.pulses("p2", 1.2, [(53 * NS, 120 * NS)] if with_p2 else [])
+    build.constant("vdd", 1.2)
+    build.steps("vin", [(50 * NS, vin + 0.1)], initial=vin)
+    start = 53.05 * NS
+    rise = abs(final) / slope * NS
+    corners = [(0.0, 0.0), (start, 0.0), (start + rise, final), (start + 50 * NS, final),
+               (start + 50.1 * NS, final + 0.2), (110 * NS, final + 0.2)]
+    build.add("vres", corners)
+    from extract.wave import parse_wrdata
+
+    return parse_wrdata(build.text(("time", "vres", "vin", "p1e", "p2", "vdd")), "step")
+
+
+def test_step_reading_takes_each_value_at_its_edge():
+    level, residue, slew = parameters.step_reading(step_wave())
+    assert level == pytest.approx(0.25, abs=1e-9)
+    assert residue == pytest.approx(0.5, abs=1e-9)
+    assert slew == pytest.approx(0.1, rel=1e-3)
+
+
+def test_step_reading_of_a_falling_step():
+    level, residue, slew = parameters.step_reading(step_wave(vin=-0.25, final=-0.5, slope=0.2))
+    assert (level, residue) == pytest.approx((-0.25, -0.5), abs=1e-9)
+    assert slew == pytest.approx(0.2, rel=1e-3)
+
+
+def test_step_reading_without_p2_fails():
+    with pytest.raises(ParameterError):
+        parameters.step_reading(step_wave(with_p2=False))
