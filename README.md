@@ -58,7 +58,7 @@ Every figure in the first two tables comes from `signoff run signoff/firmdac.tom
 | power at 10 MS/s (mW) | at most 3.6 | 1.31 | | | | |
 | output noise, stretch (uV rms) | at most 300 | **347** | **336** | **385** | **405** | **406** |
 
-Bold figures miss their limit. Empty cells belong to rows that the specification sets at one corner only. The noise row is a stretch row and an estimate from .noise plus kT/C, since ngspice has no periodic noise analysis. The common mode settles within 1 mV one conversion later at ss_cold, ss_hot and ff_hot_low than at the other corners, 25 ns inside the limit. The rows that are not built yet (the model) and every figure still missed are listed in `signoff/pending`, which CI prints.
+Bold figures miss their limit. Empty cells belong to rows that the specification sets at one corner only. The noise row is a stretch row and an estimate from .noise plus kT/C, since ngspice has no periodic noise analysis. The common mode settles within 1 mV one conversion later at ss_cold, ss_hot and ff_hot_low than at the other corners, 25 ns inside the limit. Every figure still missed is listed in `signoff/pending`, which CI prints.
 
 Rows of the project's own, from the same run:
 
@@ -174,7 +174,9 @@ Each ngspice run is single-threaded. The times below are the wall-clock seconds 
 | `loop` | one a corner | 7 to 12 |
 | `offset` | thirty seeds at tt | 3 to 6 |
 
-These add up to about 140 CPU-minutes for `signoff/firmdac.toml`, whose spec check took 19 minutes of wall-clock time. `signoff/ota_core.toml` adds 3.5 minutes. The whole `.ci/run`, from install to the list of open items, took 22 min 51 s of wall-clock time and 154 CPU-minutes.
+The `model` and `converter` benches came later and were not in that run. In `signoff sim` runs three at a time on 2026-12-25, `model` took 518 to 607 CPU-seconds a corner, of which 121 to 135 went to its block runs and 397 to 473 to the stage, and `converter` took 117 to 135 CPU-seconds a corner, nearly all of it in its block runs. They add about 58 CPU-minutes over the five corners.
+
+Without them, the benches above add up to about 140 CPU-minutes for `signoff/firmdac.toml`, whose spec check took 19 minutes of wall-clock time. `signoff/ota_core.toml` adds 3.5 minutes. The whole `.ci/run`, from install to the list of open items, took 22 min 51 s of wall-clock time and 154 CPU-minutes.
 
 ## Benches
 
@@ -193,6 +195,8 @@ Each bench in `benches/` is a plain ngspice deck that says in its first lines ho
 | `noise` | .noise of the amplify phase at the real feedback factor plus the sampled kT/C, an estimate because ngspice has no periodic noise analysis |
 | `thresholds` | both comparators bisected on their own inputs, and their decision time |
 | `switch_ron` | on-resistance of every switch across the node range, and the sampling time constant (outside CI) |
+| `model` | a command bench: block runs for the model's parameters, the stage at 16 levels and the real-number model in Icarus at the same levels; prints the largest residue difference |
+| `converter` | a command bench: block runs for the model's parameters, then a 10-bit converter of the model stage with an ideal back end on a 1 MHz sine; prints the SNDR, a model figure |
 
 The sequencer has two benches of its own, which are not ngspice decks.
 
@@ -207,4 +211,4 @@ Both residue benches take the stage, its loads and the saved waveforms from `ben
 
 ## Design documents
 
-`doc/datasheet.rst` describes the pins, the timing, power-down and wake-up, and the characteristics, with plots written by `scripts/plots.py` (which needs matplotlib) from the sign-off waveforms. `python3 scripts/plots.py` reads the spec folder of a full sign-off run and writes the residue, amplify-phase settling, loop gain, replica loop gain, start-up and offset plots at tt into `doc/`. You can also give it the spec folders of single-bench runs, for example `--runs build/signoff/firmdac.sim.*/spec`. `doc/design_review.rst` holds the review of the plan and the cases found later, each with the test or run that covers it. `doc/design_notes.rst` keeps each design failure met so far, with its cause and fix.
+`doc/model.rst` describes the real-number model, the block runs that give its parameters, and the `model` and `converter` benches. `doc/datasheet.rst` describes the pins, the timing, power-down and wake-up, and the characteristics, with plots written by `scripts/plots.py` (which needs matplotlib) from the sign-off waveforms. `python3 scripts/plots.py` reads the spec folder of a full sign-off run and writes the residue, amplify-phase settling, loop gain, replica loop gain, start-up and offset plots at tt into `doc/`. You can also give it the spec folders of single-bench runs, for example `--runs build/signoff/firmdac.sim.*/spec`. `doc/design_review.rst` holds the review of the plan and the cases found later, each with the test or run that covers it. `doc/design_notes.rst` keeps each design failure met so far, with its cause and fix.
