@@ -97,6 +97,33 @@ def table(rows):
     return "\n".join(lines)
 
 
+def parse_table(text):
+    """Rows of a table that table() printed, found in a run log."""
+    lines = text.splitlines()
+    header = table([]).strip()
+    starts = [index for index, line in enumerate(lines) if line.strip() == header]
+    if len(starts) != 1:
+        raise AgreementError(f"{len(starts)} agreement tables in the log, need exactly 1")
+    rows = []
+    for line in lines[starts[0] + 1:]:
+        fields = line.split()
+        if len(fields) != 6:
+            break
+        try:
+            vin, stage_residue, model_residue, difference = (float(fields[index]) for index in (0, 3, 4, 5))
+            stage_decision, model_decision = int(fields[1]), int(fields[2])
+        except ValueError:
+            raise AgreementError(f"unreadable table line: {line.strip()}") from None
+        row = Row(vin * 1e-3, stage_decision, model_decision, stage_residue * 1e-3, model_residue * 1e-3)
+        # Residues are printed to 0.1 uV, so their difference may round 0.1 uV apart
+        if abs(row.difference * 1e6 - difference) > 0.11:
+            raise AgreementError(f"table line does not add up: {line.strip()}")
+        rows.append(row)
+    if not rows:
+        raise AgreementError("agreement table has no rows")
+    return rows
+
+
 def run_stage(folder, levels, files=None):
     """Transistor stage at the levels; returns (conversions, spice_run.Run)."""
     folder = Path(folder)

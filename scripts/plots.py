@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from extract import residue, settling, startup  # noqa: E402
+from extract import model, residue, settling, startup  # noqa: E402
 from extract.loop import crossover  # noqa: E402
 from extract.runs import netlist_kind, run_folder, sample_figures  # noqa: E402
 from extract.wave import WaveformError, read_wrdata  # noqa: E402
@@ -79,9 +79,9 @@ def plot_settling(run, corner, out):
     lower.set_ylabel("|error| (mV)")
     lower.set_xlabel("time from p2 rising (ns)")
     figure.suptitle(
-        f"Amplify phase, residue bench at {corner}, {netlist_kind(run)}: "
+        f"Amplify phase, residue bench at {corner}, {netlist_kind(run)}\n"
         f"Vin {conversion.vin * 1e3:.1f} mV, within {RESIDUE_LIMIT * 1e3:g} mV "
-        f"{window.settle * 1e9:.1f} ns after p2",
+        f"{window.settle * 1e9:.1f} ns after p2 rises",
         fontsize=9,
     )
     save(figure, out)
@@ -156,6 +156,37 @@ def plot_startup(run, corner, out):
     save(figure, out)
 
 
+def plot_transfer(run, corner, out):
+    log = run / "command.log"
+    try:
+        rows = model.parse_table(log.read_text())
+    except OSError as error:
+        raise WaveformError(f"{log}: cannot read ({error.strerror})") from None
+    except model.AgreementError as error:
+        raise WaveformError(f"{log}: {error}") from None
+    vin = np.array([row.vin for row in rows]) * 1e3
+    worst = max(abs(row.difference) for row in rows)
+
+    # Draw both residues against the input, and their difference
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
+    ideal = np.linspace(-500, 500, 401)
+    decision = np.where(ideal > 125, 1, np.where(ideal < -125, -1, 0))
+    upper.plot(ideal, 2 * ideal - decision * 500, color="0.7", linewidth=0.8, label="2Vin - D*Vref")
+    upper.plot(vin, [row.stage_residue * 1e3 for row in rows], "o", markersize=4, label="transistors")
+    upper.plot(vin, [row.model_residue * 1e3 for row in rows], "k+", label="model")
+    upper.set_ylabel("residue (mV)")
+    upper.legend(loc="upper left", fontsize=7)
+    lower.bar(vin, [row.difference * 1e6 for row in rows], width=25)
+    lower.set_ylabel("model - transistors (uV)")
+    lower.set_xlabel("input (mV)")
+    figure.suptitle(
+        f"Residue against input, model bench at {corner}, {netlist_kind(run)}\n"
+        f"largest difference {worst * 1e3:.4f} mV",
+        fontsize=9,
+    )
+    save(figure, out)
+
+
 def plot_offset(runs, corner, out):
     offsets = np.array(sample_figures(runs, "offset", corner, "offset_mv"))
     kind = netlist_kind(run_folder(runs, "offset", f"{corner}_sample_1"))
@@ -196,6 +227,7 @@ def main(argv=None):
         ("loop", plot_loop, "loop"),
         ("replica", plot_replica, "replica"),
         ("startup", plot_startup, "startup"),
+        ("model", plot_transfer, "transfer"),
     ]
     try:
         for bench, plot, name in plots:

@@ -160,3 +160,31 @@ def test_slow_model_has_not_settled(tmp_path):
     rows = model_residues(tmp_path, {"LOOP_BW_MHZ": 5.0}, levels=(0.3,))
     tau = 1e3 / (2 * 3.141592653589793 * 5.0)
     assert rows[0].residue == pytest.approx(0.1 * (1 - 2.718281828 ** (-46.0 / tau)), rel=2e-2)
+
+
+def test_table_reads_back():
+    rows = [model.Row(-0.40625, -1, -1, -0.3124, -0.31251), model.Row(0.21875, 0, 0, 0.4375, 0.43745)]
+    text = "model: parameters measured\n" + model.table(rows) + "\nagreement_mv = 0.0500\n"
+    read = model.parse_table(text)
+    assert [row.vin for row in read] == pytest.approx([-0.40625, 0.21875])
+    assert [row.stage_decision for row in read] == [-1, 0]
+    assert [row.difference for row in read] == pytest.approx([-1.1e-4, -5e-5], abs=1e-9)
+
+
+def test_table_missing_fails():
+    with pytest.raises(AgreementError):
+        model.parse_table("agreement_mv = 0.0100\n")
+
+
+def test_table_garbled_fails():
+    rows = [model.Row(0.1, 0, 0, 0.2, 0.2001)]
+    text = model.table(rows).replace("200.1000", "200.1x00")
+    with pytest.raises(AgreementError):
+        model.parse_table(text)
+
+
+def test_table_that_does_not_add_up_fails():
+    rows = [model.Row(0.1, 0, 0, 0.2, 0.2001)]
+    text = model.table(rows).replace("100.00", "200.00")
+    with pytest.raises(AgreementError):
+        model.parse_table(text)
