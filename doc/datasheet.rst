@@ -3,7 +3,7 @@ firmdac datasheet
 
 firmdac is the first stage of a 10-bit, 10 MS/s pipelined ADC on IHP SG13G2. Each conversion samples the differential input on a bottom-plate flip-around network, decides D = -1, 0 or +1 with two comparators at +-Vref/4, and amplifies the residue 2Vin - D*Vref onto its outputs during the second half of the period. The next stage samples that residue on the falling edge of p2e. Between bursts you can pull en low, and the stage then draws less than 10 uA with the clock still running.
 
-Every figure on this page comes from the sign-off run of ``signoff/firmdac.toml`` made by ``.ci/run`` on a clean clone on 2026-12-25, with the OTA core extracted from its layout and the switches, comparators, clocking and sequencer as schematics with junction areas and estimated wire loads.
+Every figure on this page comes from the sign-off run of ``signoff/firmdac.toml`` and ``signoff/ota_core.toml`` made by ``.ci/run`` on a clean clone of commit 778a79d on 2026-12-25, unless it names another run. The stage ran with the OTA core extracted from its layout and the switches, comparators, clocking and sequencer as schematics with junction areas and estimated wire loads. Figures of the real-number model and of the converter built from it are marked as model figures.
 
 Operating conditions
 --------------------
@@ -106,74 +106,304 @@ The start-up run above gives en runt pulses of 0.2, 1 and 50 ns and a wake that 
 Characteristics
 ---------------
 
+The table gives every figure at each corner of the sign-off: typical (tt, 1.20 V, 27 C), slow at 1.14 V and 0 C (ss_cold) and 100 C (ss_hot), and fast at 100 C and 1.26 V (ff_hot) or 1.14 V (ff_hot_low). A limit is a maximum or a minimum as the figure's sense implies. Empty cells belong to figures taken at one corner only.
+
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt
-     - Worst corner
      - Limit
-   * - Residue error, common offset removed
-     - 0.096 mV
-     - 0.235 mV at ff_hot_low
-     - 0.6 mV
-   * - OTA DC gain over +-0.5 V output
-     - 80.2 dB
-     - 75.3 dB at ss_hot
-     - 72 dB
-   * - Phase margin, differential
-     - 66.5 deg
-     - 64.5 deg at ff_hot_low
-     - 60 deg
-   * - Phase margin, common mode
-     - 75.2 deg
-     - 69.4 deg at ss_cold
-     - 45 deg
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_hot_low
+   * - Residue error, common offset removed (mV)
+     - 0.6
+     - 0.096
+     - 0.140
+     - 0.179
+     - 0.180
+     - 0.235
+   * - Back-to-back difference of one level (uV)
+     - 50
+     - 2.5
+     - 10.7
+     - 0.9
+     - 0.6
+     - 2.4
+   * - OTA DC gain over +-0.5 V output (dB)
+     - 72
+     - 80.19
+     - 79.78
+     - 75.32
+     - 79.07
+     - 76.59
+   * - Phase margin, differential (deg)
+     - 60
+     - 66.45
+     - 68.22
+     - 68.40
+     - 65.11
+     - 64.49
+   * - Phase margin, common mode (deg)
+     - 45
+     - 75.23
+     - 69.43
+     - 76.40
+     - 76.00
+     - 75.53
+   * - Loop bandwidth, beta times unity gain (MHz)
+     - 37
+     - 55.7
+     - 51.7
+     - 43.0
+     - 55.2
+     - 54.3
    * - Amplify-phase feedback factor
-     - 0.415
-     - 0.407 at ff_hot_low
      -
-   * - OTA input offset sigma, 30 seeds
-     - 0.98 mV
+     - 0.4153
+     - 0.4215
+     - 0.4225
+     - 0.4074
+     - 0.4069
+   * - Slew rate, differential (V/ns)
      -
-     - 2 mV
-   * - Comparator thresholds
-     - +124.5 and -123.9 mV
-     - +125.7 mV at ff_hot_low
-     - 125 +- 25 mV
-   * - Threshold error under mismatch, 10 seeds
-     - 11.8 mV
+     - 0.095
+     - 0.077
+     - 0.088
+     - 0.118
+     - 0.114
+   * - Replica loop phase margin (deg)
+     - 60
+     - 68.2
+     - 76.0
+     - 72.5
+     - 64.5
+     - 64.8
+   * - Least Vds - Vdsat of an OTA device (mV)
+     - 50
+     - 61.2
+     - 56.0
+     - 53.3
+     - 60.9
+     - 55.4
+   * - Output common mode against vcm (mV)
+     - 10
+     - 0.11
+     - 0.03
+     - 0.67
+     - 1.51
+     - 1.32
+   * - Upper threshold (mV)
+     - 100 to 150
+     - 124.5
+     - 124.5
+     - 125.1
+     - 125.1
+     - 125.7
+   * - Lower threshold (mV)
+     - -150 to -100
+     - -123.9
+     - -124.5
+     - -124.5
+     - -124.5
+     - -124.5
+   * - Enable to first valid residue (ns)
+     - 1000
+     - 875
+     - 875
+     - 875
+     - 875
+     - 875
+   * - Enable to bias current within 1% (ns)
+     - 1000
+     - 281
+     - 281
+     - 281
+     - 281
+     - 281
+   * - Enable to output common mode within 1 mV (ns)
+     - 1000
+     - 875
+     - 975
+     - 975
+     - 875
+     - 975
+   * - Power at 10 MS/s (mW)
+     - 3.6
+     - 1.31
      -
-     - 25 mV
-   * - Enable to first valid residue
-     - 875 ns
-     - 875 ns
-     - 1000 ns
-   * - Enable to bias current within 1%
-     - 281 ns
-     - 281 ns at ss_hot
-     - 1000 ns
-   * - Enable to output common mode within 1 mV
-     - 875 ns
-     - 975 ns at ss_cold
-     - 1000 ns
-   * - Power at 10 MS/s
-     - 1.31 mW
      -
-     - 3.6 mW
-   * - Power-down current
      -
-     - 4.34 uA at ff_hot
-     - 10 uA
-   * - Output noise, estimate
-     - 347 uV rms
-     - 406 uV rms at ff_hot_low
-     - 300 uV rms (stretch)
+     -
+   * - Power-down current (uA)
+     - 10
+     -
+     -
+     -
+     - 4.34
+     -
+   * - OTA input offset sigma, 30 seeds (mV)
+     - 2
+     - 0.98
+     -
+     -
+     -
+     -
+   * - Output noise, estimate (uV rms)
+     - 300 (stretch)
+     - 347
+     - 336
+     - 385
+     - 405
+     - 406
+   * - Model against transistors, 16 levels (mV)
+     - 0.3
+     - 0.0099
+     - 0.0605
+     - 0.0095
+     - 0.0108
+     - 0.0154
+   * - Converter SNDR at 1 MHz, model (dB)
+     - 59 (stretch)
+     - 61.45
+     - 61.47
+     - 61.36
+     - 61.37
+     - 61.34
 
-The bias current is the ibias pin current averaged over one clock period, because clock feedthrough at each phase edge puts about 1% of ripple on it. Noise is an estimate from .noise of the amplify phase at the real feedback factor plus the sampled kT/C, since ngspice has no periodic noise analysis.
+Noise is an estimate from .noise of the amplify phase at the real feedback factor plus the sampled kT/C, since ngspice has no periodic noise analysis, and it misses its stretch goal of 300 uV rms at every corner. The bias current is the ibias pin current averaged over one clock period, because clock feedthrough at each phase edge puts about 1% of ripple on it. Under fixed-seed mismatch at tt the residue error stayed between 0.029 and 0.076 mV over five seeds with every decision legal, and the threshold error was at most 11.8 mV over ten seeds.
+
+Residue
+~~~~~~~
 
 .. image:: residue_tt.png
 
-The residue run above converts a full-scale step in each direction first, which shows any memory of the previous sample, then every mid-code level twice in a row and four levels drawn with a fixed seed, twice each. Back-to-back conversions of one level differ by at most 2.5 uV at tt and 10.7 uV at ss_cold. The plots are written by ``scripts/plots.py`` from the waveforms of the sign-off run.
+The residue run converts a full-scale step in each direction first, which shows any memory of the previous sample, then every mid-code level twice in a row and four levels drawn with a fixed seed, twice each. Take the residue where p2e has fallen to 99% of vdd.
 
-The OTA core, with its common-mode feedback and bias, is drawn in Magic and measures 27,312 um2, as the layout sign-off of the same CI run reports.
+.. image:: transfer_tt.png
+
+The model bench converts the 16 levels (k + 0.5)/16 - 0.5 V for k = 0 to 15 once each on the transistors and in the model. The lower panel gives the model's residue less the stage's.
+
+Amplify phase and stability
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: settling_tt.png
+
+The largest step of the residue run (Vin = 0.5 V) is within 0.6 mV of its final value 18.4 ns after p2 rises, out of the 46 ns amplify window.
+
+.. image:: loop_tt.png
+
+The loop bench breaks both loops at the OTA outputs with the flip-around network, its switches and the next stage's load in place.
+
+.. image:: replica_tt.png
+
+The vbcm replica inside the bias is a loop of its own. Its return ratio is read from the impedance at vbcm with the loop running and with its inner node held at AC ground.
+
+Offset
+~~~~~~
+
+.. image:: offset_tt.png
+
+The offset is untrimmed and comes from 30 fixed-seed mismatch samples of the extracted core in unity feedback.
+
+Layout
+------
+
+The OTA core (ota, cmfb and bias) is drawn in Magic with a common-centroid input pair and symmetric Miller capacitors. It measures 27,312 um2, holds 97 devices and 17 ports, is clean in the kit's DRC deck and matches its schematic in LVS. The farthest N+ point lies 17.2 um from a substrate tie, against 20 um allowed. The switches, the comparators and the clocking are not drawn yet.
+
+.. image:: ota_core_layout.png
+
+The sequencer goes through the kit's OpenROAD flow on sg13g2_stdcell. It holds 45 cells, routed with no violation on a die of 99.9 um a side. With a 5% derate the worst setup slack is 14.783 ns (slow corner) and the worst hold slack 0.104 ns (fast corner), for a clk of 50 MHz, five times the stage's clock.
+
+.. image:: sequencer_layout.png
+
+Real-number model
+-----------------
+
+``model/mdac_stage.sv`` models the stage in SystemVerilog with the macro's own ports, so you can drop it into a converter testbench in place of the transistors. Analog pins are ``real`` (volts), and the logic pins are ``logic``. It instantiates ``rtl/sequencer.sv``, which in turn uses the kit's clock gate, so compile it with the kit's cell models:
+
+.. code-block:: sh
+
+   L=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+   iverilog -g2012 -o stage model/mdac_stage.sv rtl/sequencer.sv \
+       $L/sg13g2_stdcell.v $L/sg13g2_udp.v your_testbench.sv
+
+You need Icarus 13 or later. Icarus prints "sorry: ifnone" for the specify blocks of the cell models, which you can ignore. Drive en low through a falling edge at the start, because the RTL's flops clear on the edge of en.
+
+Each conversion follows the stage's equations. As p1e falls the model holds the input and decides D at THR_HI_MV and THR_LO_MV. As p2 rises the output slews at SLEW_V_PER_NS and then settles with the time constant of LOOP_BW_MHZ toward 2Vin - D*Vref, less the OTA's static error from GAIN_DB and GAIN_FULL_DB seen through BETA, plus the offset and the sampling and reference errors. The output holds from p2e's fall and returns to vcm while p1 is high. The model amplifies only once the sequencer has released the bias and the common mode, so its ready and residues follow the same wake-up as the macro.
+
+Set its parameters from the model parameters measured at your corner. The values in the macro's sign-off run are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_hot_low
+   * - GAIN_DB
+     - 81.41
+     - 81.29
+     - 77.42
+     - 80.35
+     - 78.83
+   * - GAIN_FULL_DB
+     - 81.02
+     - 80.81
+     - 76.79
+     - 79.95
+     - 78.16
+   * - BETA
+     - 0.4153
+     - 0.4215
+     - 0.4225
+     - 0.4074
+     - 0.4069
+   * - LOOP_BW_MHZ
+     - 55.69
+     - 51.74
+     - 42.97
+     - 55.20
+     - 54.34
+   * - SLEW_V_PER_NS
+     - 0.0948
+     - 0.0769
+     - 0.0876
+     - 0.1179
+     - 0.1144
+   * - SAMPLE_GAIN_PPM
+     - 103.9
+     - 189.4
+     - -30.1
+     - -105.4
+     - -140.1
+   * - SAMPLE_OFFSET_MV
+     - 0.0030
+     - 0.0015
+     - 0.0022
+     - 0.0050
+     - 0.0043
+   * - REF_GAIN_PPM
+     - -76.2
+     - 13.5
+     - -113.6
+     - -105.3
+     - -134.6
+   * - THR_HI_MV
+     - 124.71
+     - 124.71
+     - 125.29
+     - 125.29
+     - 125.29
+   * - THR_LO_MV
+     - -124.12
+     - -124.71
+     - -124.71
+     - -124.71
+     - -124.71
+
+OFFSET_MV is zero in these runs, because they have no mismatch. For an offset, add the OTA input offset of your mismatch sample (0.98 mV sigma at tt). The model's residues lie within 0.061 mV of the transistors' at every corner. A 10-bit converter of the model stage with an ideal 9-bit back end and digital correction reaches 61.34 to 61.47 dB SNDR on a 1 MHz sine at 10 MS/s, against 61.45 dB for an ideal 10-bit quantiser, which is a model figure. The Real-number model document gives the block run behind each parameter.

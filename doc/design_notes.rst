@@ -111,6 +111,24 @@ An inverter after the cm_rst flop.
 Unknown outputs in the RTL simulation.
    With en low from time zero there is no falling edge, so the RTL's asynchronous reset never fired, while the gate-level cells cleared on the level. Reset tests must start with en high and drop it.
 
+Power grid of the flow did not fit.
+   The stock power grid of the flow stopped with PDN-0185 on a core 50 um wide, because its straps did not fit. The flow now places the core at 15% utilisation, about 62 um wide, and the grid fits.
+
+Cell models unknown in Icarus 12.
+   Icarus 12 leaves the delayed signals of the kit cells' timing checks undriven, so every clocked output of the synthesised netlist stayed unknown and the reset test read 4 unknown outputs. The benches need Icarus 13, and CI checks its version.
+
+Real-number model
+-----------------
+
+Model with gain and offset alone was 0.138 mV off at tt.
+   The stage's static error did not follow the OTA's finite gain alone. The top-plate switch leaves part of its channel charge on the held input, split between the sides by the input switches, so the held input carries a gain and an offset error, and the reference that reaches the sampling capacitors differs from the bench's. The step block run now converts +0.25 V and -0.25 V with D held at 0 and +0.375 V with D held at +1, and the model takes a sampling gain, a sampling offset and a reference gain from it. The difference at tt fell to 0.0099 mV.
+
+Step run solved no operating point at ss_cold.
+   The DC point in the sampling phase failed, and ngspice's fallback to a transient operating point left the outputs at vdd, so the run read a step of 12 uV. The step run now starts from DC in the amplify phase with the servos of the gain bench, releases the differential servo at 0.5 ns, and allows 1000 Newton steps. Every block run fails if its log says that a transient operating point was started.
+
+Step files not written.
+   ngspice did not expand ``$side`` inside a ``wrdata`` file name. The name is now written as ``{$side}``.
+
 Residue and start-up extraction
 -------------------------------
 

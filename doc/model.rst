@@ -51,7 +51,7 @@ Model against transistors
 
 The ``model`` bench (``python3 -m extract.model``, in ``signoff/parts/model.toml``) measures the parameters, runs the transistor stage through ``benches/model_stage.sp`` at the 16 levels (k + 0.5)/16 - 0.5 V for k = 0 to 15, one conversion each after ready, and runs the model with the same phase timing in Icarus (``benches/model_stage_tb.sv``). Both residues are read at the instant where the stage's p2e has fallen through 99% of vdd, as ``extract.residue`` reads it. ``agreement_mv`` is the largest difference of the raw residues, with no offset removed, and the bench prints every parameter and the CPU seconds of each run. It shares no result with another bench. The row ``model_agreement`` holds it to 0.3 mV at every corner.
 
-The figures below come from ``signoff sim signoff/firmdac.toml model --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_low -j 3``, run on 2026-12-25 with the OTA core extracted from its layout and the switches, comparators, clocking and sequencer as schematics.
+The figures below come from the sign-off run that ``.ci/run`` made on a clean clone of commit 778a79d on 2026-12-25, with the OTA core extracted from its layout and the switches, comparators, clocking and sequencer as schematics. The CPU seconds are those that the bench printed for its own runs.
 
 .. list-table::
    :header-rows: 1
@@ -129,25 +129,25 @@ The figures below come from ``signoff sim signoff/firmdac.toml model --corner tt
      - -124.71
      - -124.71
    * - CPU seconds, block runs
-     - 135
-     - 133
-     - 122
      - 125
+     - 132
      - 121
+     - 118
+     - 118
    * - CPU seconds, stage
-     - 451
-     - 473
-     - 451
-     - 423
-     - 397
+     - 457
+     - 467
+     - 434
+     - 435
+     - 425
    * - CPU seconds, whole bench
-     - 587
-     - 607
-     - 573
-     - 548
-     - 518
+     - 582
+     - 599
+     - 555
+     - 552
+     - 542
 
-OFFSET_MV reads below 1 nV at every corner, because the drawn core has no mismatch in these runs. The model runs in Icarus in under 0.1 CPU-second. Of the block runs, ``model_step`` takes 68 to 75 CPU-seconds, ``model_thresholds`` 28 to 32, ``model_gain`` 20 to 23 and ``model_loop`` 3 to 6.
+OFFSET_MV reads below 1 nV at every corner, because the drawn core has no mismatch in these runs. The model runs in Icarus in under 0.1 CPU-second. Of the block runs, ``model_step`` took 65 to 72 CPU-seconds, ``model_thresholds`` 28 to 31, ``model_gain`` 20 to 23 and ``model_loop`` 3 to 7.
 
 At ss_cold the difference follows the input as a cubic within each decision, from -61 to +57 uV, because the held input is no longer linear in the input there and the model draws its sampling error as a straight line through +-0.25 V. At the other corners the largest difference lies between 9.5 and 15.4 uV.
 
@@ -156,7 +156,7 @@ Converter
 
 The ``converter`` bench (``python3 -m extract.converter``) measures the parameters with its own block runs and converts a coherent record with the model stage: 4096 samples at 10 MS/s of a sine of 409 cycles (0.9985 MHz) at -0.5 dBFS. An ideal 9-bit back end quantises each residue over +-0.5 V into B, and the output code is B + 256 (D + 1), so one bit of overlap absorbs the comparators' errors. ``extract.spectrum`` takes the SNDR from the FFT of the codes, with DC left out and every bin but the sine's counted as noise and distortion. ``converter.sndr_db`` is a model figure and is held to the stretch row of 59 dB.
 
-``signoff sim signoff/firmdac.toml converter``, run on 2026-12-25 at each corner with the block runs on the extracted core, gave these model figures:
+The same sign-off run, with the block runs on the extracted core, gave these model figures:
 
 .. list-table::
    :header-rows: 1
@@ -173,9 +173,9 @@ The ``converter`` bench (``python3 -m extract.converter``) measures the paramete
      - 61.36
      - 61.37
      - 61.34
-   * - CPU seconds
+   * - CPU seconds, block runs and model
      - 133
-     - 135
+     - 136
      - 125
      - 124
      - 117
@@ -190,4 +190,4 @@ Tolerance
 Planted fault
 -------------
 
-``tests/faults/miller_pieces_doubled.patch`` draws each Miller capacitor from four pieces where it takes two, and sizes the schematic to match. The loop bandwidth that the model takes from its block runs halves. The fault is listed in ``signoff/parts/model.toml`` against the ``loop_bandwidth`` row, because the ``loop`` bench takes seconds at each corner. On a patched copy, ``signoff sim signoff/firmdac.toml loop`` read 28.7 MHz at tt and 22.2 MHz at ss_hot on the extracted core, against at least 37 MHz.
+``tests/faults/miller_pieces_doubled.patch`` draws each Miller capacitor from four pieces where it takes two, and sizes the schematic to match. The loop bandwidth that the model takes from its block runs halves. The fault is listed in ``signoff/parts/model.toml`` against the ``loop_bandwidth`` row, because the ``loop`` bench takes seconds at each corner. The faults check of the same sign-off run read 22.2 to 28.7 MHz over the five corners on the extracted core, against at least 37 MHz.

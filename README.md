@@ -42,7 +42,7 @@ Every schematic in `cells/` is the source that you edit in xschem, with the reas
 
 ## Results
 
-Every figure in the first two tables comes from `signoff run signoff/firmdac.toml`, made by `.ci/run` on a clean clone on 2026-12-25. The stage ran with the OTA core extracted from its layout, and the switches, comparators, clocking and sequencer as schematics with junction areas and estimated wire loads. The offset bench runs the extracted core alone.
+Every figure in this section, unless a paragraph names another run, comes from `.ci/run` on a clean clone of commit 778a79d on 2026-12-25, which ended with SIGNOFF PASS for both configurations. The stage ran with the OTA core extracted from its layout, and the switches, comparators, clocking and sequencer as schematics with junction areas and estimated wire loads. The offset and gain benches run the extracted core alone. The model rows compare the real-number model with that stage, and the converter row is a model figure. The sign-off's own table marks the stage rows "met on the schematic", because the other blocks stay schematic, and each run's `cells.spice` shows the core extracted by Magic.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_low |
 |---|---|---|---|---|---|---|
@@ -56,9 +56,16 @@ Every figure in the first two tables comes from `signoff run signoff/firmdac.tom
 | enable to output common mode within 1 mV (ns) | at most 1000 | 875 | 975 | 975 | 875 | 975 |
 | power-down current (uA) | at most 10 | | | | 4.34 | |
 | power at 10 MS/s (mW) | at most 3.6 | 1.31 | | | | |
+| model against transistors, 16 levels (mV) | at most 0.3 | 0.0099 | 0.0605 | 0.0095 | 0.0108 | 0.0154 |
+| sequencer bench failures | 0 | 0 | | | | |
+| unknown sequencer outputs after reset | 0 | 0 | | | | |
+| sequencer setup slack, slow and fast, 5% derate (ns) | at least 0 | 14.783 | | | | |
+| sequencer hold slack, slow and fast, 5% derate (ns) | at least 0 | 0.104 | | | | |
+| sequencer routing violations | 0 | 0 | | | | |
 | output noise, stretch (uV rms) | at most 300 | **347** | **336** | **385** | **405** | **406** |
+| converter SNDR at 1 MHz, stretch, model (dB) | at least 59 | 61.45 | 61.47 | 61.36 | 61.37 | 61.34 |
 
-Bold figures miss their limit. Empty cells belong to rows that the specification sets at one corner only. The noise row is a stretch row and an estimate from .noise plus kT/C, since ngspice has no periodic noise analysis. The common mode settles within 1 mV one conversion later at ss_cold, ss_hot and ff_hot_low than at the other corners, 25 ns inside the limit. Every figure still missed is listed in `signoff/pending`, which CI prints.
+Bold figures miss their limit. The residue row at tt is also the row residue_typical. Empty cells belong to rows that the specification sets at one corner only, and the sequencer's rows are logic runs with no analog corner. The noise row is a stretch row and an estimate from .noise plus kT/C, since ngspice has no periodic noise analysis. The common mode settles within 1 mV one conversion later at ss_cold, ss_hot and ff_hot_low than at the other corners, 25 ns inside the limit. Every figure still missed is listed in `signoff/pending`, which CI prints.
 
 Rows of the project's own, from the same run:
 
@@ -69,57 +76,76 @@ Rows of the project's own, from the same run:
 | least Vds - Vdsat of an OTA device (mV) | at least 50 | 61.2 | 56.0 | 53.3 | 60.9 | 55.4 |
 | output common mode against vcm (mV) | at most 10 | 0.11 | 0.03 | 0.67 | 1.51 | 1.32 |
 | loop bandwidth, beta times unity-gain frequency (MHz) | at least 37 | 55.7 | 51.7 | 43.0 | 55.2 | 54.3 |
-| upper comparator threshold (mV) | 100 to 150 | 124.5 to 125.7 over the corners | | | | |
-| lower comparator threshold (mV) | -150 to -100 | -124.5 to -123.9 over the corners | | | | |
-| ready during runt en pulses (V) | at most 0.3 | 0.0017 worst, at ff_hot | | | | |
-| residues after ready more than 1 mV off | 0 | 0 at every corner | | | | |
+| vbcm replica loop phase margin (deg) | at least 60 | 68.2 | 76.0 | 72.5 | 64.5 | 64.8 |
+| upper comparator threshold (mV) | 100 to 150 | 124.5 | 124.5 | 125.1 | 125.1 | 125.7 |
+| lower comparator threshold (mV) | -150 to -100 | -123.9 | -124.5 | -124.5 | -124.5 | -124.5 |
+| ready during runt en pulses (mV) | at most 300 | 1.2 | 0.9 | 1.0 | 1.7 | 1.5 |
+| residues after ready more than 1 mV off | 0 | 0 | 0 | 0 | 0 | 0 |
 
-Under fixed-seed mismatch at tt the run gave a residue error of 0.029 to 0.076 mV over five seeds (limit 0.6 mV, every sample) with every decision legal, and a threshold error of at most 11.8 mV over ten seeds (limit 25 mV). The 0.6 mV limit of the mismatch row is the specification's own, because a Cs/Cf mismatch of e moves a residue by e(Vin - D*Vref), which is zero at +-0.5 V and 0 V and about 0.13 mV at one sigma of cap_cmim at +-0.3125 V, while the OTA offset moves every residue alike and is taken out with the common offset. The amplify-phase feedback factor read by `loop` is 0.407 to 0.423.
+Under fixed-seed mismatch at tt the run gave a residue error of 0.029 to 0.076 mV over five seeds (limit 0.6 mV, every sample) with every decision legal, and a threshold error of at most 11.8 mV over ten seeds (limit 25 mV). The 0.6 mV limit of the mismatch row is the specification's own, because a Cs/Cf mismatch of e moves a residue by e(Vin - D*Vref), which is zero at +-0.5 V and 0 V and about 0.13 mV at one sigma of cap_cmim at +-0.3125 V, while the OTA offset moves every residue alike and is taken out with the common offset. The amplify-phase feedback factor read by `model` is 0.407 to 0.423.
 
-The planted Miller slip (`tests/faults/miller_on_cascode_drain.patch`) took the differential phase margin to 56.5 to 58.8 degrees in the same run, so `loop` catches it at every corner.
+The faults check of the same run caught every planted fault:
+
+| Fault | Patch | Caught by | Figure |
+|---|---|---|---|
+| Miller capacitors drawn onto the cascode drains | `tests/faults/miller_on_cascode_drain.patch` | `pm_differential` | 56.5 to 58.8 deg at the five corners |
+| Miller capacitors of twice their size | `tests/faults/miller_pieces_doubled.patch` | `loop_bandwidth` | 22.2 to 28.7 MHz at the five corners |
+| sequencer count started by en | `tests/faults/ready_from_en.patch` | `sequencer_bench` | 31 failures |
+| substrate-tie bridge left out of the layout | `tests/faults/missing_tie_bridge.patch` | `make rules`, in `signoff/ota_core.toml` | LU.b broken |
+
+### Model and converter
+
+`doc/model.rst` describes the model, its parameters and the two benches that use it. The `model` bench measured these parameters at each corner in the same run:
+
+| Parameter | tt | ss_cold | ss_hot | ff_hot | ff_hot_low |
+|---|---|---|---|---|---|
+| GAIN_DB | 81.41 | 81.29 | 77.42 | 80.35 | 78.83 |
+| GAIN_FULL_DB | 81.02 | 80.81 | 76.79 | 79.95 | 78.16 |
+| BETA | 0.4153 | 0.4215 | 0.4225 | 0.4074 | 0.4069 |
+| LOOP_BW_MHZ | 55.69 | 51.74 | 42.97 | 55.20 | 54.34 |
+| SLEW_V_PER_NS | 0.0948 | 0.0769 | 0.0876 | 0.1179 | 0.1144 |
+| SAMPLE_GAIN_PPM | 103.9 | 189.4 | -30.1 | -105.4 | -140.1 |
+| SAMPLE_OFFSET_MV | 0.0030 | 0.0015 | 0.0022 | 0.0050 | 0.0043 |
+| REF_GAIN_PPM | -76.2 | 13.5 | -113.6 | -105.3 | -134.6 |
+| THR_HI_MV | 124.71 | 124.71 | 125.29 | 125.29 | 125.29 |
+| THR_LO_MV | -124.12 | -124.71 | -124.71 | -124.71 | -124.71 |
+
+OFFSET_MV read below 1 nV at every corner, because these runs have no mismatch. Both decisions agreed at every level and corner. The converter's 61.34 to 61.47 dB compares with 61.45 dB for an ideal 10-bit quantiser on the same record.
 
 ### Sequencer
 
-The sequencer's rows come from `signoff sim signoff/firmdac.toml sequencer` and `signoff sim signoff/firmdac.toml flow`, run on 2026-12-25. They are logic rows with no analog corner, so each runs once.
+The sequencer's rows are logic rows with no analog corner, so each runs once. The bench judged 24 residues taken after ready, and the largest lay 0.119 mV from 2Vin - D*Vref, which is the model's closed-loop gain error at a 0.5 V residue (from `signoff sim signoff/firmdac.toml sequencer` on 2026-12-25). The reset test on the RTL also found no unknown output. In the CI run the other slacks were 15.434 ns for setup at the fast corner and 0.389 ns for hold at the slow corner. The design has 31 cells after synthesis and 45 once buffers, the clock tree and four hold delay cells are placed. Its die measures 99.9 um a side with a core of about 62 um a side, which the stock power grid's straps need. The flow synthesises its own netlist with the flow's flop choice, while the stage simulates the netlist of `scripts/synth_sequencer.tcl`. Both come from `rtl/sequencer.sv`.
 
-| Row | Limit | Figure | From |
-|---|---|---|---|
-| failures of the bench around the stage model | 0 | 0 | RTL inside the real-number model, Icarus |
-| unknown outputs after reset | 0 | 0 | synthesised netlist on the kit's cell models, Icarus |
-| worst setup slack, slow and fast corners, 5% derate (ns) | at least 0 | 14.783 (slow) | routed, extracted wiring, OpenSTA |
-| worst hold slack, slow and fast corners, 5% derate (ns) | at least 0 | 0.104 (fast) | routed, extracted wiring, OpenSTA |
-| detailed-routing violations | 0 | 0 | routed |
-
-The bench judged 24 residues taken after ready, and the largest lay 0.119 mV from 2Vin - D*Vref, which is the model's closed-loop gain error at a 0.5 V residue. The reset test on the RTL also found no unknown output. The other slacks were 15.434 ns for setup at the fast corner and 0.389 ns for hold at the slow corner. The flow took 50 s of wall-clock time on two threads, from synthesis to the timing reports. The design has 31 cells after synthesis and 45 once buffers, the clock tree and four hold delay cells are placed. Its die measures 99.9 um a side with a core of about 62 um a side, which the stock power grid's straps need.
-
-The planted count slip (`tests/faults/ready_from_en.patch`) counts from en instead of from the synchronised bias_en, so cm_rst, cmp_en and ready come two clk cycles early. `signoff run signoff/firmdac.toml --only faults` found it caught by the bench, with 31 failures.
+![Sequencer, routed](doc/sequencer_layout.png)
 
 ### Drawn OTA core
 
-`signoff run signoff/ota_core.toml` in the same CI run gave SIGNOFF PASS: DRC clean in the kit's deck, LVS matched with 97 devices and 17 ports, and `ota_gain` met at every corner on the extracted netlist. The core measures 27,312 um2 and its extracted wiring is 1,760 fF. `make rules` found the farthest N+ point 17.2 um from a substrate tie (LU.b, 20 um) and no wide line with a neighbour within 1.4 um, and the planted missing tie bridge (`tests/faults/missing_tie_bridge.patch`) is caught by it.
+`signoff run signoff/ota_core.toml` in the same CI run gave SIGNOFF PASS: DRC clean in the kit's deck, LVS matched with 97 devices and 17 ports, and `ota_gain` met at every corner on the extracted netlist. The core measures 27,312 um2. Its extracted wiring is 1,760 fF, from the run of 2026-12-25 on commit e2ec074, since the layout has not changed. `make rules` found the farthest N+ point 17.2 um from a substrate tie (LU.b, 20 um) and no wide line with a neighbour within 1.4 um, and the planted missing tie bridge is caught by it.
 
 ![OTA core layout](doc/ota_core_layout.png)
 
 ### Crossings
 
-`make crossings` runs each block's shortest bench outside CI at slow and cold (ss_cold), at fast and hot at 1.14 V (ff_hot_low), and with passives against transistors: ss devices with bcs passives and ff devices with wcs passives, both at 1.14 V and 100 C. The figures below come from its run on 2026-12-25 on the schematic, before the OTA got its first-stage reset switch and before the core was drawn. No block stopped working and no row was missed. The `ota_gain` bench first failed to solve its DC point at ss_cold in that run, and passed once its Newton-step limit was raised.
+`make crossings` runs each block's shortest bench outside CI at slow and cold (ss_cold), at fast and hot at 1.14 V (ff_hot_low), and with passives against transistors: ss devices with bcs passives and ff devices with wcs passives, both at 1.14 V and 100 C. The figures below come from its run on commit 0cf0dbd on 2026-12-25, with the OTA core extracted and its first-stage reset switch in place. No block stopped working and no row was missed.
 
 | Row (bench) | Limit | ss_cold | ff_hot_low | ss_hot_bcs | ff_hot_low_wcs |
 |---|---|---|---|---|---|
-| OTA DC gain, dB (`ota_gain`) | at least 72 | 79.78 | 76.58 | 75.32 | 76.58 |
-| least Vds - Vdsat, mV (`ota_gain`) | at least 50 | 56.00 | 55.20 | 53.25 | 55.36 |
-| output common mode against vcm, mV (`ota_gain`) | at most 10 | 0.88 | 3.14 | 2.31 | 2.34 |
-| differential phase margin, deg (`loop`) | at least 60 | 68.97 | 65.54 | 65.68 | 69.19 |
-| common-mode phase margin, deg (`loop`) | at least 45 | 75.81 | 77.42 | 76.64 | 80.66 |
-| loop bandwidth, MHz (`loop`) | at least 37 | 52.85 | 55.58 | 51.35 | 47.63 |
+| OTA DC gain, dB (`ota_gain`) | at least 72 | 79.78 | 76.59 | 75.32 | 76.59 |
+| least Vds - Vdsat, mV (`ota_gain`) | at least 50 | 56.00 | 55.36 | 53.25 | 55.36 |
+| output common mode against vcm, mV (`ota_gain`) | at most 10 | 0.03 | 1.32 | 1.09 | 0.81 |
+| differential phase margin, deg (`loop`) | at least 60 | 68.22 | 64.49 | 64.65 | 68.37 |
+| common-mode phase margin, deg (`loop`) | at least 45 | 69.43 | 75.53 | 73.30 | 78.48 |
+| loop bandwidth, MHz (`loop`) | at least 37 | 51.74 | 54.34 | 49.88 | 46.74 |
 | upper threshold, mV (`thresholds`) | 100 to 150 | 124.51 | 125.68 | 125.10 | 125.68 |
 | lower threshold, mV (`thresholds`) | -150 to -100 | -124.51 | -124.51 | -124.51 | -124.51 |
 | wake, ns (`startup`) | at most 1000 | 875 | 875 | 875 | 875 |
 | bias start-up, ns (`startup`) | at most 1000 | 281 | 281 | 281 | 281 |
-| common-mode start-up, ns (`startup`) | at most 1000 | 875 | 875 | 875 | 875 |
-| input switch, ohm (`switch_ron`) | at most 3000 | 1365 | 471 | 973 | 471 |
+| common-mode start-up, ns (`startup`) | at most 1000 | 975 | 975 | 975 | 975 |
+| input switch, ohm (`switch_ron`) | at most 3000 | 682 | 235 | 486 | 235 |
 | feedback switch, ohm (`switch_ron`) | at most 1000 | 682 | 235 | 486 | 235 |
-| sampling time constant, ns (`switch_ron`) | at most 4.2 | 2.12 | 0.67 | 1.32 | 0.81 |
+| sampling time constant, ns (`switch_ron`) | at most 4.2 | 1.70 | 0.53 | 1.05 | 0.65 |
+
+The common mode settles one conversion later than the wake at all four crossings, as at the slow and the low-supply corners of the sign-off.
 
 ### Switches and tolerance
 
@@ -138,7 +164,7 @@ Switches at ss_cold over node voltages of 0.35 to 0.85 V (`make ron-sweep`, sche
 
 The whole sampling path settles a full-scale step with a time constant of 1.70 ns at ss_cold there, against 4.2 ns allowed.
 
-At reltol = 1e-5, ten times tighter than the sign-off runs (`signoff sim sweeps/reltol.toml residue --corner tt`), a copy of the schematic stage with the first-stage reset switch moved its residue error by 4.6 uV and its largest back-to-back difference by 4.1 uV, and no single conversion by more than 6.3 uV. The run has not been repeated on the extracted core.
+At reltol = 1e-5, ten times tighter than the sign-off runs, `signoff sim sweeps/reltol.toml residue --corner tt` on commit 0cf0dbd, with the OTA core extracted, moved the residue error from 0.0961 to 0.0993 mV and the largest back-to-back difference from 2.5 to 0.5 uV, and no single conversion by more than 6.1 uV. `signoff sim sweeps/reltol.toml model --corner tt`, run on 2026-12-25 with the model code that was then merged, gave the same agreement of 0.0099 mV, with no stage residue moved by more than 5.5 uV. Neither run has been repeated at the other corners.
 
 ## Getting started
 
@@ -156,7 +182,7 @@ Run the tests:
 make test
 ```
 
-`make signoff` runs every row at every corner, which takes about 140 CPU-minutes. `make layout` draws the OTA core with Magic and `make rules` measures its substrate ties and wide-metal spacing. `make crossings` runs each block's shortest bench at the crossings, outside CI. `make sequencer-test` runs the sequencer's Icarus benches, which `make test` runs too, and `make flow` takes the sequencer through OpenROAD-flow-scripts into `build/flow` and prints its slack. `.ci/run` installs what CI needs, builds everything, runs the tests and the sign-off, and prints `signoff/pending`.
+`make signoff` runs every row at every corner, which takes about 183 CPU-minutes. `make layout` draws the OTA core with Magic and `make rules` measures its substrate ties and wide-metal spacing. `make crossings` runs each block's shortest bench at the crossings, outside CI. `make sequencer-test` runs the sequencer's Icarus benches, which `make test` runs too, and `make flow` takes the sequencer through OpenROAD-flow-scripts into `build/flow` and prints its slack. `.ci/run` installs what CI needs, builds everything, runs the tests and the sign-off, and prints `signoff/pending`.
 
 ## CPU time
 
@@ -164,19 +190,22 @@ Each ngspice run is single-threaded. The times below are the wall-clock seconds 
 
 | Bench | Runs | Seconds a run |
 |---|---|---|
-| `residue` | one a corner | 537 to 586 |
-| `residue_mismatch` | five seeds at tt | 267 to 280 |
-| `startup` | one a corner | 375 to 406 |
-| `thresholds` | one a corner, ten seeds at tt | 71 to 101 |
-| `ota_gain` | one a corner, extracted core | 155 to 179 |
-| `powerdown` | ff_hot | 36 |
-| `noise` | one a corner | 8 to 17 |
-| `loop` | one a corner | 7 to 12 |
-| `offset` | thirty seeds at tt | 3 to 6 |
+| `model` | one a corner: block runs 118 to 132 s, stage 425 to 467 s | 544 to 601 |
+| `residue` | one a corner | 499 to 550 |
+| `startup` | one a corner | 301 to 336 |
+| `residue_mismatch` | five seeds at tt | 242 to 251 |
+| `ota_gain` | one a corner, extracted core | 131 to 180 |
+| `converter` | one a corner, nearly all block runs | 118 to 137 |
+| `thresholds` | one a corner, ten seeds at tt | 60 to 71 |
+| `flow` | once, two threads | 44 |
+| `powerdown` | ff_hot | 28 |
+| `replica` | one a corner | 9 to 12 |
+| `noise` | one a corner | 7 to 12 |
+| `loop` | one a corner | 5 to 10 |
+| `offset` | thirty seeds at tt | 3 |
+| `sequencer` | once | under 1 |
 
-The `model` and `converter` benches came later and were not in that run. In `signoff sim` runs three at a time on 2026-12-25, `model` took 518 to 607 CPU-seconds a corner, of which 121 to 135 went to its block runs and 397 to 473 to the stage, and `converter` took 117 to 135 CPU-seconds a corner, nearly all of it in its block runs. They add about 58 CPU-minutes over the five corners.
-
-Without them, the benches above add up to about 140 CPU-minutes for `signoff/firmdac.toml`, whose spec check took 19 minutes of wall-clock time. `signoff/ota_core.toml` adds 3.5 minutes. The whole `.ci/run`, from install to the list of open items, took 22 min 51 s of wall-clock time and 154 CPU-minutes.
+These add up to about 183 CPU-minutes for `signoff/firmdac.toml`, whose spec check took 24 min 26 s of wall-clock time, and its faults check 23 s. `signoff/ota_core.toml` took under 3 minutes. The whole `.ci/run`, from install to the list of open items, took 27 min 55 s of wall-clock time.
 
 ## Benches
 
@@ -211,4 +240,4 @@ Both residue benches take the stage, its loads and the saved waveforms from `ben
 
 ## Design documents
 
-`doc/model.rst` describes the real-number model, the block runs that give its parameters, and the `model` and `converter` benches. `doc/datasheet.rst` describes the pins, the timing, power-down and wake-up, and the characteristics, with plots written by `scripts/plots.py` (which needs matplotlib) from the sign-off waveforms. `python3 scripts/plots.py` reads the spec folder of a full sign-off run and writes the residue, amplify-phase settling, loop gain, replica loop gain, start-up and offset plots at tt into `doc/`. You can also give it the spec folders of single-bench runs, for example `--runs build/signoff/firmdac.sim.*/spec`. `doc/design_review.rst` holds the review of the plan and the cases found later, each with the test or run that covers it. `doc/design_notes.rst` keeps each design failure met so far, with its cause and fix.
+`doc/model.rst` describes the real-number model, the block runs that give its parameters, and the `model` and `converter` benches. `doc/datasheet.rst` describes the pins, the timing, power-down and wake-up, and the characteristics, with plots written by `scripts/plots.py` (which needs matplotlib) from the sign-off waveforms. `python3 scripts/plots.py` reads the spec folder of a full sign-off run and writes the residue, amplify-phase settling, loop gain, replica loop gain, start-up, residue against input (model and transistors) and offset plots at tt into `doc/`. `scripts/layout_png.py` draws a layout, such as the routed sequencer in `doc/sequencer_layout.png`, from its GDS. You can also give it the spec folders of single-bench runs, for example `--runs build/signoff/firmdac.sim.*/spec`. `doc/design_review.rst` holds the review of the plan and the cases found later, each with the test or run that covers it. `doc/design_notes.rst` keeps each design failure met so far, with its cause and fix.
