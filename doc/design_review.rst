@@ -176,7 +176,7 @@ The changes that the findings above brought to the plan were reviewed in the sam
    * - E4
      - As the change was worded, the cascode-gate stack held two current-setting devices in series, and a 10% mirror error moved vbnc by hundreds of millivolts.
      - serious
-     - None needed in the design. The drawn stack takes its branch current from the PMOS mirror, and the tail replica sets the sum of that branch and a second branch through the input replica, which takes the difference, so no device is pinned. The margin under bias mismatch has not been run.
+     - None needed in the design. The drawn stack takes its branch current from the PMOS mirror, and the tail replica sets the sum of that branch and a second branch through the input replica, which takes the difference, so no device is pinned. Under five fixed-seed mismatch samples of the extracted core (``signoff sim signoff/firmdac.toml ota_gain --corner tt,ss_hot --samples 5``, 2026-12-25) the gain stayed at 75.21 dB or more, but the least Vds - Vdsat fell to 48.5 mV at ss_hot, on the first-stage PMOS loads M7a and M7b, and the output common mode moved up to 12.0 mV from vcm, so two of the project's own rows would be missed by 1.5 mV and 2.0 mV under mismatch. Both rows are judged without mismatch, and the open item is listed in ``signoff/pending``.
      - ``ota_gain`` row ``ota_vds_margin`` at every corner; ``make crossings``
    * - E5
      - The vbcm replica is a feedback loop of its own, at a feedback factor of one and a lighter load than the common-mode loop, and no run shows its stability.

@@ -9,7 +9,7 @@ Each conversion follows the stage's equations:
 2. As p2 rises, the target becomes the residue 2 * vin_held - D * Vref * (1 + REF_GAIN_PPM * 1e-6), less the OTA's static error seen through the feedback factor. The OTA needs the input OFFSET_MV + v * (1/A0 + b * v^2) to hold output v, with A0 from GAIN_DB and the gain over the full 0.5 V swing from GAIN_FULL_DB, and that input divided by BETA comes off the target.
 3. The output slews at SLEW_V_PER_NS from zero, then settles with the single time constant 1 / (2 pi LOOP_BW_MHZ), until p2e falls and the residue is held.
 
-The output is shorted to vcm while p1 is high, and the model amplifies only once bias and common mode have settled after the sequencer's bias_en and cm_rst.
+The output is shorted to vcm while p1 is high and whenever bias_en falls, and the model amplifies only once bias and common mode have settled after the sequencer's bias_en and cm_rst. BIAS_SETTLE_NS (100 ns after bias_en rises) and CM_SETTLE_NS (300 ns after cm_rst falls) are not measured at each corner. They stand for the ``startup`` bench of the sign-off run named below, in which the bias current came within 1% about 100 ns after bias_en rose at every corner, and the first residue amplified with the comparators enabled, 249 ns after cm_rst fell, already lay within 1 mV of the final one. With 300 ns the model's first good residue is the first one after ready, which matches the rule that residues are taken only while ready is high. The differential residue settles before the output common mode does, so CM_SETTLE_NS is shorter than the common-mode start-up time.
 
 Parameters
 ----------

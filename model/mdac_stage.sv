@@ -127,7 +127,13 @@ module mdac_stage #(
   end
 
   always @(posedge bias_en) bias_on_at = $realtime + BIAS_SETTLE_NS;
-  always @(negedge bias_en) bias_on_at = 1.0e30;
+
+  // Drop the residue to vcm as soon as the bias goes down
+  always @(negedge bias_en) begin
+    bias_on_at = 1.0e30;
+    amplifying = 1'b0;
+    residue    = 0.0;
+  end
   always @(negedge cm_rst) cm_free_at = $realtime + CM_SETTLE_NS;
   always @(posedge cm_rst) cm_free_at = 1.0e30;
 
