@@ -82,7 +82,7 @@ Rows of the project's own, from the same run:
 | ready during runt en pulses (mV) | at most 300 | 1.2 | 0.9 | 1.0 | 1.7 | 1.5 |
 | residues after ready more than 1 mV off | 0 | 0 | 0 | 0 | 0 | 0 |
 
-Under fixed-seed mismatch at tt the run gave a residue error of 0.029 to 0.076 mV over five seeds (limit 0.6 mV, every sample) with every decision legal, and a threshold error of at most 11.8 mV over ten seeds (limit 25 mV). The 0.6 mV limit of the mismatch row is the specification's own, because a Cs/Cf mismatch of e moves a residue by e(Vin - D*Vref), which is zero at +-0.5 V and 0 V and about 0.13 mV at one sigma of cap_cmim at +-0.3125 V, while the OTA offset moves every residue alike and is taken out with the common offset. The amplify-phase feedback factor read by `model` is 0.407 to 0.423.
+Under fixed-seed mismatch at tt the run gave a residue error of 0.029 to 0.076 mV over five seeds (limit 0.6 mV, every sample) with every decision legal, and a threshold error of at most 11.8 mV over ten seeds (limit 25 mV). The 0.6 mV limit of the mismatch row is the specification's own, because a Cs/Cf mismatch of e moves a residue by e(Vin - D*Vref), which is zero at +-0.5 V and 0 V and about 0.13 mV at one sigma of cap_cmim at +-0.3125 V, while the OTA offset moves every residue alike and is taken out with the common offset. The amplify-phase feedback factor read by `model` is 0.407 to 0.423. A separate run of `ota_gain` under five mismatch samples at tt and ss_hot (`signoff sim signoff/firmdac.toml ota_gain --corner tt,ss_hot --samples 5`, extracted core, 2026-12-25) kept the gain at 75.21 dB or more, but the least Vds - Vdsat fell to 48.5 mV at ss_hot and the output common mode moved up to 12.0 mV from vcm, short of two of the project's own rows, which are judged without mismatch. `signoff/pending` lists it.
 
 The faults check of the same run caught every planted fault:
 
