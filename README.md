@@ -42,7 +42,7 @@ Every schematic in `cells/` is the source that you edit in xschem, with the reas
 
 ## Results
 
-Every figure in this section, unless a paragraph names another run, comes from `.ci/run` on a clean clone of commit 778a79d on 2026-12-25, which ended with SIGNOFF PASS for both configurations. The stage ran with the OTA core extracted from its layout, and the switches, comparators, clocking and sequencer as schematics with junction areas and estimated wire loads. The offset and gain benches run the extracted core alone. The model rows compare the real-number model with that stage, and the converter row is a model figure. The sign-off's own table marks the stage rows "met on the schematic", because the other blocks stay schematic, and each run's `cells.spice` shows the core extracted by Magic.
+Every figure in this section, unless a paragraph names another run, comes from `.ci/run` on a clean clone of commit 778a79d on 2026-12-25, which ended with SIGNOFF PASS for both configurations. A second clean-clone run on commit cfc6e39, after the model's residue was made to drop with the bias and the documents were written, gave every figure the same and took 28 min 11 s. The stage ran with the OTA core extracted from its layout, and the switches, comparators, clocking and sequencer as schematics with junction areas and estimated wire loads. The offset and gain benches run the extracted core alone. The model rows compare the real-number model with that stage, and the converter row is a model figure. The sign-off's own table marks the stage rows "met on the schematic", because the other blocks stay schematic, and each run's `cells.spice` shows the core extracted by Magic.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_low |
 |---|---|---|---|---|---|---|
