@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from extract import model_run, parameters, spectrum, spice_run
+from extract import model, model_run, parameters, spectrum, spice_run
 
 # Coherent record: a prime count of cycles near 1 MHz at 10 MS/s
 SAMPLES = 4096
@@ -18,9 +18,7 @@ AMPLITUDE = 0.5 * 10 ** (-0.5 / 20)
 BACK_END_BITS = 9
 VREF = 0.5
 
-# First conversion after ready, and where the stage samples in each period (ns)
-FIRST = model_run.DELAY + 8 * model_run.PERIOD
-SAMPLE_AT = 45.0
+# Read instant in each period, where the stage's p2e has fallen to 99% (ns)
 READ_AT = 95.003
 
 
@@ -49,9 +47,9 @@ def correct(decisions, codes, bits=BACK_END_BITS):
     return np.clip(np.asarray(codes, dtype=int) + half * (decisions + 1), 0, 2 ** (bits + 1) - 1)
 
 
-def schedule(values, first=FIRST, period=model_run.PERIOD, edge=model_run.EDGE):
+def schedule(values, first=model.FIRST_LEVEL, period=model_run.PERIOD):
     """(time, level) changes for the model bench, and the read times, in s."""
-    levels = [((first + index * period + edge / 2) * 1e-9, float(value)) for index, value in enumerate(values)]
+    levels = model.model_levels([float(value) for value in values], first, period)
     reads = [(first + index * period + READ_AT) * 1e-9 for index in range(len(values))]
     return levels, reads
 

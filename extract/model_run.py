@@ -16,7 +16,6 @@ TOP = "model_stage_tb"
 DELAY = 10.0
 PERIOD = 100.0
 EDGE = 0.1
-READ_AFTER_P2E = 95.0
 
 
 class ModelError(Exception):
