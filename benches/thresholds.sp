@@ -1,6 +1,6 @@
 * Comparator thresholds
 * Operating point: every run starts from the DC state at t = 0, inside the amplify phase so
-* that the comparators' top plates are held at vcm. Conversions start at 50 ns and 150 ns.
+* that the comparators' top plates are held at vcm. Conversions start at 10 ns and 110 ns.
 * The bisection reads the first decision. The timing runs set a known previous decision
 * with the first conversion and read the second.
 * Each comparator has its own 50 ohm input pair, so both thresholds are bisected at once.
@@ -17,10 +17,10 @@ vrefn_src refn_src 0 0.35
 r_refn refn_src vrefn 50
 
 * Bench phases, 100 ps edges through 50 ohm
-vp1 p1_src 0 pulse(0 {vdd} 50n 100p 100p 45.9n 100n)
-vp1e p1e_src 0 pulse(0 {vdd} 50n 100p 100p 44.9n 100n)
-vp2 p2_src 0 pulse({vdd} 0 46n 100p 100p 52.9n 100n)
-vp2e p2e_src 0 pulse({vdd} 0 45n 100p 100p 53.9n 100n)
+vp1 p1_src 0 pulse(0 {vdd} 10n 100p 100p 45.9n 100n)
+vp1e p1e_src 0 pulse(0 {vdd} 10n 100p 100p 44.9n 100n)
+vp2 p2_src 0 pulse({vdd} 0 6n 100p 100p 52.9n 100n)
+vp2e p2e_src 0 pulse({vdd} 0 5n 100p 100p 53.9n 100n)
 r_p1 p1_src p1in 50
 r_p1e p1e_src p1ein 50
 r_p2 p2_src p2in 50
@@ -30,8 +30,8 @@ r_en en_src bias_en 50
 vcmp cmp_src 0 {vdd}
 r_cmp cmp_src cmp_en 50
 
-* Differential inputs, first-conversion value switching to the second at 149 ns
-vstep step 0 pwl(0 0 149n 0 149.1n 1)
+* Differential inputs, first-conversion value switching to the second at 109 ns
+vstep step 0 pwl(0 0 109n 0 109.1n 1)
 vhi_first hi_first 0 0
 vhi_second hi_second 0 0
 vlo_first lo_first 0 0
@@ -67,7 +67,8 @@ xload outp outn vcm p2 p2b p2e p2eb vdd 0 next_stage_load
 save qhi qlo p1ein v(vdd)
 
 * Bisect both thresholds, differential volts
-* Each step converts once from the DC state and reads the decision latched at 95 ns.
+* Each step converts once from the DC state and reads the decision 15 ns after the
+* strobe at 55 ns.
 set hi_low = 0
 set hi_high = 0.3
 set lo_low = -0.3
@@ -81,10 +82,10 @@ foreach step 1 2 3 4 5 6 7 8 9
   alter vhi_second dc = $hi_try
   alter vlo_first dc = $lo_try
   alter vlo_second dc = $lo_try
-  tran 0.5n 180n
-  meas tran q_hi_read find v(qhi) at=170n
-  meas tran q_lo_read find v(qlo) at=170n
-  meas tran supply find v(vdd) at=170n
+  tran 0.5n 75n
+  meas tran q_hi_read find v(qhi) at=70n
+  meas tran q_lo_read find v(qlo) at=70n
+  meas tran supply find v(vdd) at=70n
   if q_hi_read > supply / 2
     set hi_high = $hi_try
   else
@@ -121,20 +122,20 @@ alter vhi_first dc = 0
 alter vhi_second dc = $hi_above_value
 alter vlo_first dc = -0.4
 alter vlo_second dc = $lo_above_value
-tran 0.5n 280n
+tran 0.5n 180n
 meas tran strobe when v(p1ein)=$half_value fall=2
-meas tran hi_rise when v(qhi)=$half_value rise=1 from=150n
-meas tran lo_rise when v(qlo)=$half_value rise=1 from=150n
+meas tran hi_rise when v(qhi)=$half_value rise=1 from=110n
+meas tran lo_rise when v(qlo)=$half_value rise=1 from=110n
 let rise_worst = max(hi_rise - strobe, lo_rise - strobe) * 1e9
 set rise_value = "$&rise_worst"
 alter vhi_first dc = 0.4
 alter vhi_second dc = $hi_below_value
 alter vlo_first dc = 0
 alter vlo_second dc = $lo_below_value
-tran 0.5n 280n
+tran 0.5n 180n
 meas tran strobe when v(p1ein)=$half_value fall=2
-meas tran hi_fall when v(qhi)=$half_value fall=1 from=150n
-meas tran lo_fall when v(qlo)=$half_value fall=1 from=150n
+meas tran hi_fall when v(qhi)=$half_value fall=1 from=110n
+meas tran lo_fall when v(qlo)=$half_value fall=1 from=110n
 let decision = max($rise_value, max(hi_fall - strobe, lo_fall - strobe) * 1e9)
 
 echo "thr_hi_mv = $thr_hi_value"
