@@ -6,9 +6,9 @@ module sequencer_tb;
 
   // Expect each output this many clk edges after en
   localparam int SyncEdges  = 2;
-  localparam int CmEdges    = SyncEdges + 3;
-  localparam int CmpEdges   = CmEdges + 2;
-  localparam int ReadyEdges = CmpEdges + 1;
+  localparam int CmEdges    = SyncEdges + 2;
+  localparam int CmpEdges   = CmEdges + 1;
+  localparam int ReadyEdges = CmpEdges + 2;
 
   localparam real Vcm       = 0.6;
   localparam real Vref      = 0.5;
@@ -16,7 +16,7 @@ module sequencer_tb;
   localparam real LimitMv   = 0.6;
 
   localparam int Wakes    = 5;
-  localparam int Residues = 24;
+  localparam int Residues = 29;
 
   localparam int Levels = 18;
 

@@ -17,9 +17,10 @@ export SETUP_SLACK_MARGIN = 0.1
 
 # Floorplan
 # The stock power grid's straps need a core about 55 um wide, far more than
-# the 630 um2 of cells.
-export CORE_UTILIZATION = 15
-export PLACE_DENSITY    = 0.6
+# the 400 um2 of cells, so the core is set by size and not by utilisation.
+export DIE_AREA      = 0 0 97 97
+export CORE_AREA     = 17.76 18.9 79.68 79.38
+export PLACE_DENSITY = 0.6
 
 # Clock tree
 # The Liberty fanout limit of 8 binds the clock tree, so leaves take 8 sinks at most

@@ -2,10 +2,13 @@
 
 `timescale 1ns / 1ps
 
+// cmp_en rises one cycle after cm_rst falls. The comparators held off read
+// D = -1, which drives the output past full scale at a positive input, and the
+// common mode starts to recover only once that ends.
 module sequencer #(
-  parameter int BIAS_CYCLES  = 3,
-  parameter int CM_CYCLES    = 2,
-  parameter int READY_CYCLES = 1
+  parameter int BIAS_CYCLES  = 2,
+  parameter int CM_CYCLES    = 1,
+  parameter int READY_CYCLES = 2
 ) (
   input  logic clk,
   input  logic en,
@@ -17,12 +20,14 @@ module sequencer #(
 
   localparam int CmpStart   = BIAS_CYCLES + CM_CYCLES;
   localparam int ReadyStart = CmpStart + READY_CYCLES;
-  localparam int Width      = $clog2(ReadyStart + 1);
 
-  logic             enable_meta;
-  logic             clk_gated;
-  logic [Width-1:0] count;
-  logic [Width-1:0] count_next;
+  // Reset state of the count, in which only the flop that holds cm_rst is high
+  localparam logic [ReadyStart:1] Idle = ReadyStart'(1) << (BIAS_CYCLES - 1);
+
+  logic                enable_meta;
+  logic                clk_gated;
+  logic [ReadyStart:1] stage;
+  logic [ReadyStart:1] count;
 
   // Stop the clock while en is low
   // Every flop is held in reset then, and the clock tree inside the flops
@@ -46,24 +51,20 @@ module sequencer #(
     end
   end
 
-  // Count clk cycles since bias_en rose, holding at the end
-  assign count_next = (count == Width'(ReadyStart)) ? count : count + 1'b1;
+  // Count clk cycles since bias_en rose on a thermometer, one flop a cycle
+  // count[k] rises k cycles after bias_en. The flop of count[BIAS_CYCLES] holds
+  // it inverted, so that cm_rst comes straight from a flop that resets high.
+  assign count = stage ^ Idle;
 
-  // Register every output from the next count so none can glitch.
-  // Every flop here is cleared by en itself, not by bias_en, so a runt low
-  // pulse on en restarts the whole sequence even if the synchroniser misses it.
+  // Clear every flop on en itself, not on bias_en, so that a runt low pulse
+  // on en restarts the whole sequence even if the synchroniser misses it
   always_ff @(posedge clk_gated or negedge en) begin
-    if (!en) begin
-      count  <= '0;
-      cm_rst <= 1'b1;
-      cmp_en <= 1'b0;
-      ready  <= 1'b0;
-    end else if (bias_en) begin
-      count  <= count_next;
-      cm_rst <= count_next < Width'(BIAS_CYCLES);
-      cmp_en <= count_next >= Width'(CmpStart);
-      ready  <= count_next >= Width'(ReadyStart);
-    end
+    if (!en) stage <= Idle;
+    else     stage <= {count[ReadyStart-1:1], bias_en} ^ Idle;
   end
+
+  assign cm_rst = stage[BIAS_CYCLES];
+  assign cmp_en = stage[CmpStart];
+  assign ready  = stage[ReadyStart];
 
 endmodule
