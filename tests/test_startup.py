@@ -7,197 +7,351 @@ import pytest
 
 from extract import startup
 from extract.wave import WaveformError, parse_wrdata
-from waveforms import NS, startup_bench
+from waveforms import NS, wake_run
 
-ORDER = startup.COLUMNS
 MV = 1e-3
+MA = 1e-3
 UA = 1e-6
-STOP = 1400 * NS
+STOP = 2500 * NS
+NETS = ("xdut.xcore.vbcm", "xdut.vcmi")
+ORDER = list(startup.COLUMNS) + list(NETS)
 
-# en rises at 150.05 ns and ready at 900.05 ns, p2e falls at k * 100 + 95.05 ns
-RESIDUE = [v * MV for v in (40, 80, 30, 0.5, 3, 0.2, -0.4, 0.9, 0.6, -1.5, -0.2, 0.1, 0.05, 0)]
-VOCM = [v * MV for v in (-90, -50, -5, -0.5, 0.8, -1.1, 0.2, 0.1, 0.3, 0.0, 0.1, 0.0, -0.1, 0)]
+# en crosses half of vdd 40 ps ahead of the clk edges at 510.05 and 1510.05 ns,
+# which it misses, so clk_gated starts at 610.05 and 1610.05 ns. p2e reaches
+# 99% of vdd falling at k * 100 + 105.001 ns.
+POS = 510.01 * NS
+NEG = 1510.01 * NS
 
 
+def shape(enable, off, plateaus, fall=None):
+    """(time, value) corners: off until 200 ns after en, then each (level, until ns) plateau.
 
-def bias_wave(early=22, late=19, ripple=1, tail=None):
-    """ibias_probe in uA steps: off until 250 ns, early to 300 ns, late to 500 ns, then 20.
-
-    From 410 ns each period carries a +ripple pulse at 10 ns and a -ripple pulse at
-    60 ns, 1 ns wide, which average to zero over a clock period. tail, if given,
-    replaces the last 200 ns by a ramp between its two levels.
+    Each step takes 1 ns, the last plateau holds, and the value returns to off
+    in 1 ns from fall.
     """
-    base = [(0.0, 0.0), (250 * NS, 0.0), (251 * NS, early * UA), (300 * NS, early * UA),
-            (301 * NS, late * UA), (500 * NS, late * UA), (501 * NS, 20 * UA)]
-    if tail:
-        base += [(STOP - 200 * NS, tail[0] * UA), (STOP, tail[1] * UA)]
-    else:
-        base.append((STOP, 20 * UA))
-    spikes = []
-    for start in np.arange(400, 1400, 100) * NS:
-        for offset, level in ((10 * NS, ripple * UA), (60 * NS, -ripple * UA)):
+    corners = []
+    start = enable + 200 * NS
+    level = off
+    for new_level, until in plateaus:
+        corners += [(start, level), (start + 1 * NS, new_level)]
+        level = new_level
+        if until is not None:
+            start = enable + until * NS
+    if fall is not None:
+        corners += [(fall, level), (fall + 1 * NS, off)]
+    return corners
+
+
+def join(*pieces, off=0.0):
+    corners = [(0.0, off)] + [corner for piece in pieces for corner in piece]
+    last = corners[-1][1]
+    return corners + [(STOP, last)]
+
+
+def ripple(level):
+    """Pulses of +level at 10 ns and -level at 60 ns of each period, 1 ns wide."""
+    corners = [(0.0, 0.0)]
+    for start in np.arange(0, 2400, 100) * NS:
+        for offset, value in ((10 * NS, level), (60 * NS, -level)):
             edge = start + offset
-            spikes += [(edge, 0.0), (edge + 0.1 * NS, level), (edge + 1.1 * NS, level), (edge + 1.2 * NS, 0.0)]
-    times = np.unique([time for time, _ in base + spikes])
-    base_times, base_values = zip(*base)
-    spike_times, spike_values = zip(*([(0.0, 0.0)] + spikes + [(STOP, 0.0)]))
-    values = np.interp(times, base_times, base_values) + np.interp(times, spike_times, spike_values)
+            corners += [(edge, 0.0), (edge + 0.1 * NS, value), (edge + 1.1 * NS, value), (edge + 1.2 * NS, 0.0)]
+    return corners + [(STOP, 0.0)]
+
+
+def add(first, second):
+    times = np.unique([time for time, _ in first + second])
+    values = np.interp(times, *zip(*first)) + np.interp(times, *zip(*second))
     return list(zip(times, values))
 
 
-# The average over a period enters 1% of 20 uA at 580.5 ns, 430.45 ns after en
-BIAS = bias_wave()
-BIAS_NS = 430.45
+# The supply current enters 1% of 1 mA at 380.5 ns (pos) and 410.5 ns (neg)
+# after en, vbcm enters 1 mV of 0.7 V at 400.5 and 380.5 ns, vcmi 1 mV of 0.5 V
+# at 337.167 and 337.167 ns, and ibias 1% of 20 uA at 299.5 ns
+def supply(enable, late_until=300, late=0.95, early=1.1, fall=None):
+    return shape(enable, 2 * UA, [(early * MA, 250), (late * MA, late_until), (1 * MA, None)], fall)
 
 
-def run(residue=RESIDUE, vocm=VOCM, bias=BIAS, **options):
-    build = startup_bench(residue, vocm, bias, **options)
-    return startup.extract(parse_wrdata(build.text(ORDER)))
+def vbcm(enable, high_until=320, high=5 * MV, fall=None):
+    return shape(enable, 0.0, [(0.7 + high, high_until), (0.7, None)], fall)
+
+
+def vcmi(enable, low_until=270, low=3 * MV, fall=None):
+    return shape(enable, 0.0, [(0.5 - low, low_until), (0.5, None)], fall)
+
+
+def ibias(enable, fall=None):
+    return shape(enable, 0.0, [(20 * UA, None)], fall)
+
+
+FALL = 1400.05 * NS
+
+
+def bias(pos=None, neg=None):
+    """Bias columns of both wakes, with keyword changes to each wake's shapes."""
+    pos = dict(pos or {})
+    neg = dict(neg or {})
+    idd = join(
+        supply(POS, **pos.pop("supply", {}), fall=FALL),
+        supply(NEG, **neg.pop("supply", {"late_until": 330})),
+        off=2 * UA,
+    )
+    nets = {
+        NETS[0]: join(vbcm(POS, **pos.pop("vbcm", {}), fall=FALL),
+                      vbcm(NEG, **neg.pop("vbcm", {"high_until": 300}))),
+        NETS[1]: join(vcmi(POS, **pos.pop("vcmi", {}), fall=FALL), vcmi(NEG, **neg.pop("vcmi", {}))),
+    }
+    return idd, join(ibias(POS, fall=FALL), ibias(NEG)), nets
+
+
+RESIDUE_POS = [v * MV for v in (40, 30, 5, 0.5, 3, 0.2, -0.4, 0)]
+RESIDUE_NEG = [v * MV for v in (60, 50, 20, 2, 0.3, 0.1, 0.05, 0, 0)]
+VOCM_POS = [v * MV for v in (-90, -50, -5, -2, 0.8, -1.1, 0.2, 0)]
+VOCM_NEG = [v * MV for v in (-60, -20, -3, 0.5, 0.2, 0.1, 0, 0, 0)]
+
+
+def wakes(**changes):
+    """Wake at +0.5 V from 510.01 ns and at -0.5 V from 1510.01 ns.
+
+    cm_rst falls at 450 ns after en in both, ready rises at 600 ns (pos) and
+    700 ns (neg) after en.
+    """
+    pos = dict(rise=POS - 0.05 * NS, fall=1400 * NS, vin=0.5, release=POS + 449.95 * NS,
+               ready=POS + 599.95 * NS, residues=RESIDUE_POS, vocm=VOCM_POS)
+    neg = dict(rise=NEG - 0.05 * NS, fall=None, vin=-0.5, release=NEG + 449.95 * NS,
+               ready=NEG + 699.95 * NS, residues=RESIDUE_NEG, vocm=VOCM_NEG)
+    pos.update(changes.get("pos", {}))
+    neg.update(changes.get("neg", {}))
+    return [pos, neg]
+
+
+def build(wake_list=None, bias_columns=None, **options):
+    idd, probe, nets = bias_columns or bias()
+    return wake_run(
+        wake_list or wakes(), STOP, nets, idd, probe, runts=[(20 * NS, 20.2 * NS), (130 * NS, 430 * NS)],
+        **options,
+    )
+
+
+def run(wake_list=None, bias_columns=None, order=ORDER, **options):
+    return startup.extract(parse_wrdata(build(wake_list, bias_columns, **options).text(order)))
+
+
+def times(result, name):
+    return [getattr(wake, name) for wake in result.wakes]
+
+
+def test_wakes_found_by_sign_and_timed_from_their_own_edge():
+    result = run()
+    assert [wake.sign for wake in result.wakes] == ["pos", "neg"]
+    assert times(result, "enable") == pytest.approx([POS, NEG], abs=1e-15)
+    assert times(result, "lead") == pytest.approx([0.04 * NS] * 2, abs=1e-15)
+    assert times(result, "first_count") == pytest.approx([100.04 * NS] * 2, abs=1e-15)
+    assert times(result, "ready") == pytest.approx([600 * NS, 700 * NS], abs=1e-15)
+    assert times(result, "release") == pytest.approx([450 * NS] * 2, abs=1e-15)
+
+
+def test_residues_read_at_p2e_after_en():
+    pos, neg = run().wakes
+    assert pos.edges[0] == pytest.approx(605.001 * NS, abs=1e-15)
+    assert len(pos.edges) == 8 and len(neg.edges) == 9
+    assert list(pos.residues) == pytest.approx([0.125 + d for d in RESIDUE_POS], abs=1e-9)
+    assert list(neg.common_modes) == pytest.approx([0.6 + d for d in VOCM_NEG], abs=1e-9)
+    assert list(pos.ready_high) == [False] * 6 + [True] * 2
 
 
 def test_known_times():
     result = run()
-    assert result.enable == pytest.approx(150.05 * NS, abs=1e-15)
-    assert result.ready == pytest.approx(750 * NS, abs=1e-15)
-    assert result.wake == pytest.approx(945 * NS, abs=1e-15)
-    assert result.common_mode == pytest.approx(545 * NS, abs=1e-15)
-    assert result.bad_after_ready == 1
-    assert result.bias == pytest.approx(BIAS_NS * NS, abs=1e-15)
+    assert times(result, "settle") == pytest.approx([594.991 * NS, 494.991 * NS], abs=1e-15)
+    assert times(result, "wake") == pytest.approx([694.991 * NS, 794.991 * NS], abs=1e-15)
+    assert times(result, "common_mode") == pytest.approx([694.991 * NS, 394.991 * NS], abs=1e-15)
+    assert times(result, "bad_after_ready") == [0, 0]
+    assert result.wake == pytest.approx(794.991 * NS, abs=1e-15)
+    assert result.enable == pytest.approx(NEG, abs=1e-15)
+    assert result.common_mode == pytest.approx(694.991 * NS, abs=1e-15)
 
 
-def test_residues_at_p2e_falling_edges():
-    result = run()
-    assert result.edges[0] == pytest.approx(195.05 * NS, abs=1e-15)
-    assert list(result.residues) == pytest.approx([0.125 + d for d in RESIDUE[1:]], abs=1e-9)
-    assert list(result.common_modes) == pytest.approx([0.6 + d for d in VOCM[1:]], abs=1e-9)
+def test_known_bias_times():
+    pos, neg = run().wakes
+    assert pos.bias_parts == pytest.approx({"idd_core": 380.5 * NS, "vbcm": 400.5 * NS, "vcmi": 337.5 * NS - NS / 3},
+                                           abs=1e-14)
+    assert neg.bias_parts == pytest.approx({"idd_core": 410.5 * NS, "vbcm": 380.5 * NS, "vcmi": 337.5 * NS - NS / 3},
+                                           abs=1e-14)
+    assert (pos.bias, neg.bias) == pytest.approx((400.5 * NS, 410.5 * NS), abs=1e-14)
+    assert (pos.ibias, neg.ibias) == pytest.approx((299.5 * NS, 299.5 * NS), abs=1e-14)
+    assert (pos.margin, neg.margin) == pytest.approx((49.5 * NS, 39.5 * NS), abs=1e-14)
 
 
-def test_later_excursion_sets_wake():
-    residue = RESIDUE[:]
-    residue[4], residue[9] = -1.5 * MV, 3 * MV
-    result = run(residue=residue)
-    assert result.wake == pytest.approx(945 * NS, abs=1e-15)
-    assert result.bad_after_ready == 1
+def test_worst_of_both_signs_either_way():
+    # Swap which sign is slower in every figure
+    first = run()
+    swapped = run(
+        wakes(pos=dict(residues=RESIDUE_NEG[:8], vocm=VOCM_NEG[:8], ready=POS + 699.95 * NS),
+              neg=dict(residues=RESIDUE_POS + [0], vocm=VOCM_POS + [0], ready=NEG + 599.95 * NS)),
+        bias(pos={"supply": {"late_until": 330}, "vbcm": {"high_until": 300}},
+             neg={"supply": {}, "vbcm": {}}),
+    )
+    for result in (first, swapped):
+        assert result.wake == pytest.approx(794.991 * NS, abs=1e-15)
+        assert result.common_mode == pytest.approx(694.991 * NS, abs=1e-15)
+        assert result.bias == pytest.approx(410.5 * NS, abs=1e-14)
+        assert result.margin == pytest.approx(39.5 * NS, abs=1e-14)
+    assert swapped.enable == pytest.approx(POS, abs=1e-15)
+    assert swapped.wakes[1].common_mode == pytest.approx(694.991 * NS, abs=1e-15)
+    assert swapped.wakes[0].bias == pytest.approx(410.5 * NS, abs=1e-14)
 
 
-def test_wake_waits_for_ready():
-    # Settled from 445 ns, but the first residue after ready falls at 845 ns
-    residue = RESIDUE[:]
-    residue[9] = 0.2 * MV
-    result = run(residue=residue)
-    assert result.settle == pytest.approx(445 * NS, abs=1e-15)
-    assert result.wake == pytest.approx(845 * NS, abs=1e-15)
-    assert result.bad_after_ready == 0
+@pytest.mark.parametrize(
+    "changes, part, expected",
+    [
+        ({"supply": {"late_until": 350}}, "idd_core", 430.5),
+        ({"vbcm": {"high_until": 350}}, "vbcm", 430.5),
+        ({"vcmi": {"low_until": 400}}, "vcmi", 467.5 - 1 / 3),
+    ],
+)
+def test_bias_takes_the_latest_part(changes, part, expected):
+    pos = run(bias_columns=bias(pos=changes)).wakes[0]
+    assert pos.bias_parts[part] == pytest.approx(expected * NS, abs=1e-14)
+    assert pos.bias == pytest.approx(expected * NS, abs=1e-14)
 
 
-def test_no_residue_after_ready_fails():
-    with pytest.raises(WaveformError, match="no p2e falling edge after ready rises"):
-        run(ready_at=1399 * NS)
+def test_current_band_is_one_percent():
+    # A 1.5% low plateau enters 1% at 333.833 ns, a 0.5% one never leaves it
+    low = run(bias_columns=bias(pos={"supply": {"late": 0.985, "early": 0.985}})).wakes[0]
+    assert low.bias_parts["idd_core"] == pytest.approx((400.5 - 200 / 3) * NS, abs=1e-14)
+    near = run(bias_columns=bias(pos={"supply": {"late": 0.995, "early": 0.995}})).wakes[0]
+    assert near.bias_parts["idd_core"] < 305 * NS
+
+
+def test_net_band_is_one_millivolt():
+    # A 1.5 mV high plateau enters 1 mV at 353.833 ns, a 0.5 mV one never leaves it
+    high = run(bias_columns=bias(pos={"vbcm": {"high": 1.5 * MV}})).wakes[0]
+    assert high.bias_parts["vbcm"] == pytest.approx((420.5 - 200 / 3) * NS, abs=1e-14)
+    low = run(bias_columns=bias(pos={"vbcm": {"high": 0.5 * MV}})).wakes[0]
+    assert low.bias_parts["vbcm"] < 305 * NS
+
+
+def test_supply_ripple_within_a_period_is_averaged():
+    idd, probe, nets = bias()
+    result = run(bias_columns=(add(idd, ripple(0.5 * MA)), probe, nets))
+    assert result.wakes[0].bias_parts["idd_core"] == pytest.approx(380.5 * NS, abs=1e-14)
+
+
+def test_every_extra_column_is_a_bias_net():
+    idd, probe, nets = bias()
+    nets["xdut.xcore.vbnc"] = join(vcmi(POS, low_until=380, fall=FALL), vcmi(NEG))
+    order = ORDER + ["xdut.xcore.vbnc"]
+    pos = run(bias_columns=(idd, probe, nets), order=order).wakes[0]
+    assert list(pos.bias_parts) == ["idd_core", "vbcm", "vcmi", "vbnc"]
+    assert pos.bias == pytest.approx((447.5 - 1 / 3) * NS, abs=1e-14)
+
+
+def test_no_bias_net_fails():
+    with pytest.raises(WaveformError, match="no bias net columns"):
+        run(order=list(startup.COLUMNS))
 
 
 def test_bad_residues_after_ready_are_counted():
-    residue = RESIDUE[:]
-    residue[10], residue[11] = 1.2 * MV, -2 * MV
-    result = run(residue=residue)
-    assert result.bad_after_ready == 3
-    assert result.wake == pytest.approx(1145 * NS, abs=1e-15)
-
-
-def test_wake_measured_from_enable():
-    result = run(enable_at=250 * NS)
-    assert result.enable == pytest.approx(250.05 * NS, abs=1e-15)
-    assert result.wake == pytest.approx(845 * NS, abs=1e-15)
-    assert result.ready == pytest.approx(650 * NS, abs=1e-15)
-
-
-def test_runt_enable_pulse_restarts_from_last_edge():
-    result = run(
-        enable_changes=[(150 * NS, 1.2), (600 * NS, 0.0), (600.2 * NS, 1.2)],
-        ready_changes=[(500 * NS, 1.2), (600 * NS, 0.0), (900 * NS, 1.2)],
-    )
-    assert result.enable == pytest.approx(600.25 * NS, abs=1e-15)
-    assert result.ready == pytest.approx(299.8 * NS, abs=1e-15)
-    assert result.wake == pytest.approx(494.8 * NS, abs=1e-15)
-    assert list(result.ready_high) == [False] * 3 + [True] * 5
+    # ready at 500 ns after en lets through a residue 1.2 mV off at 694.991 ns
+    residues = RESIDUE_NEG[:]
+    residues[6] = 1.2 * MV
+    result = run(wakes(neg=dict(residues=residues, ready=NEG + 499.95 * NS)))
+    assert times(result, "bad_after_ready") == [0, 1]
     assert result.bad_after_ready == 1
+    assert result.wakes[1].wake == pytest.approx(794.991 * NS, abs=1e-15)
 
 
-@pytest.mark.parametrize("early, late", [(22, 19), (18, 21)])
-def test_bias_takes_the_last_excursion(early, late):
-    result = run(bias=bias_wave(early, late))
-    assert result.bias == pytest.approx(BIAS_NS * NS, abs=1e-15)
+def test_wake_that_caught_its_clock_edge_fails():
+    with pytest.raises(WaveformError, match="caught the clk edge 0.040 ns after it"):
+        run(wakes(neg=dict(caught=True)))
 
 
-def test_bias_band_is_one_percent():
-    # A 1.5% low plateau enters 1% at 533.83 ns, a 0.5% one never leaves it
-    entry = (1980 - 1819.85) / 0.3 - 150.05
-    assert run(bias=bias_wave(20, 19.7)).bias == pytest.approx(entry * NS, abs=1e-15)
-    assert run(bias=bias_wave(20, 19.9)).bias < 300 * NS
+@pytest.mark.parametrize(
+    "runt, message",
+    [((780 * NS, 0.6, 5 * NS), "below 90% of vdd"), ((1780 * NS, 1.2, 2 * NS), "2.000 ns wide")],
+)
+def test_runt_on_the_gated_clock_fails(runt, message):
+    with pytest.raises(WaveformError, match=message):
+        run(gated_runts=[runt])
 
 
-def test_bias_ripple_within_a_period_is_averaged():
-    assert run(bias=bias_wave(ripple=5)).bias == pytest.approx(BIAS_NS * NS, abs=1e-15)
+def test_missing_sign_fails():
+    with pytest.raises(WaveformError, match="no wake at neg input"):
+        run(wakes(neg=dict(ready=None)))
 
 
-def test_bias_already_settled():
-    result = run(bias=[(0.0, 20 * UA), (STOP, 20 * UA)])
-    assert result.bias == 0.0
+def test_two_wakes_of_one_sign_fail():
+    with pytest.raises(WaveformError, match="two wakes at pos input"):
+        run(wakes(neg=dict(vin=0.5)))
 
 
-def test_bias_still_moving_at_the_end_fails():
-    with pytest.raises(WaveformError, match="ibias_probe still moves by more than 1%"):
-        run(bias=bias_wave(tail=(19, 21)))
+def test_input_without_sign_fails():
+    with pytest.raises(WaveformError, match="gives it no sign"):
+        run(wakes(pos=dict(vin=0.05)))
 
 
-def test_bias_ending_at_zero_fails():
-    with pytest.raises(WaveformError, match="ibias_probe ends at zero"):
-        run(bias=[(0.0, 0.0), (STOP, 0.0)])
+def test_cm_rst_never_released_fails():
+    with pytest.raises(WaveformError, match="cm_rst is never released"):
+        run(wakes(pos=dict(release=1500 * NS)))
 
 
 def test_residue_settling_only_at_the_end_fails():
-    residue = RESIDUE[:]
-    residue[-2] = 2 * MV
-    with pytest.raises(WaveformError, match="the residue does not settle"):
-        run(residue=residue)
+    residues = RESIDUE_POS[:]
+    residues[-2] = 2 * MV
+    with pytest.raises(WaveformError, match="the residue of the wake at 510.010 ns does not settle"):
+        run(wakes(pos=dict(residues=residues)))
 
 
 def test_vocm_settling_only_at_the_end_fails():
-    vocm = VOCM[:]
+    vocm = VOCM_NEG[:]
     vocm[-2] = -2 * MV
-    with pytest.raises(WaveformError, match="vocm does not settle"):
-        run(vocm=vocm)
+    with pytest.raises(WaveformError, match="vocm of the wake at 1510.010 ns does not settle"):
+        run(wakes(neg=dict(vocm=vocm)))
 
 
-def test_ready_never_rising_fails():
-    with pytest.raises(WaveformError, match="ready never rises"):
-        run(ready_at=100 * NS)
+def test_bias_still_moving_at_the_end_fails():
+    idd, probe, nets = bias()
+    nets[NETS[1]] = join(vcmi(POS, fall=FALL), vcmi(NEG), [(2300 * NS, 0.5), (STOP, 0.51)])
+    with pytest.raises(WaveformError, match="xdut.vcmi still moves"):
+        run(bias_columns=(idd, probe, nets))
+
+
+def test_supply_ending_at_zero_fails():
+    _, probe, nets = bias()
+    with pytest.raises(WaveformError, match="idd_core ends at zero"):
+        run(bias_columns=([(0.0, 0.0), (STOP, 0.0)], probe, nets))
 
 
 def test_enable_never_rising_fails():
-    build = startup_bench(RESIDUE, VOCM, BIAS)
-    build.constant("en", 1.2)
+    text = build().text(ORDER)
+    wave = parse_wrdata(text)
+    wave.columns["en"] = np.full_like(wave.time, 1.2)
     with pytest.raises(WaveformError, match="en never rises"):
-        startup.extract(parse_wrdata(build.text(ORDER)))
+        startup.extract(wave)
 
 
 def test_missing_column_fails():
-    build = startup_bench(RESIDUE, VOCM, BIAS)
-    with pytest.raises(WaveformError, match=r"missing column\(s\) vocm"):
-        startup.extract(parse_wrdata(build.text([name for name in ORDER if name != "vocm"])))
+    with pytest.raises(WaveformError, match=r"missing column\(s\) cm_rst"):
+        run(order=[name for name in ORDER if name != "cm_rst"])
 
 
 def test_command_line(tmp_path, capsys):
     path = tmp_path / "startup.txt"
-    path.write_text(startup_bench(RESIDUE, VOCM, BIAS).text(ORDER))
+    path.write_text(build().text(ORDER))
     assert startup.main([str(path)]) == 0
     lines = capsys.readouterr().out.splitlines()
-    figures = dict(re.fullmatch(r"(\w+) = (\S+)", line).groups() for line in lines[-6:])
-    assert list(figures) == ["settle_ns", "wake_ns", "ready_ns", "bad_after_ready", "bias_ns", "cm_ns"]
-    assert float(figures["wake_ns"]) == pytest.approx(945, abs=1e-3)
-    assert float(figures["ready_ns"]) == pytest.approx(750, abs=1e-3)
-    assert figures["bad_after_ready"] == "1"
-    assert float(figures["cm_ns"]) == pytest.approx(545, abs=1e-3)
-    assert len(lines) == 1 + 13 + 6
+    figures = dict(re.fullmatch(r"(\w+) = (\S+)", line).groups() for line in lines if " = " in line)
+    assert [name for name in figures if name.endswith("_pos_ns")] == [
+        "en_lead_pos_ns", "first_count_pos_ns", "settle_pos_ns", "wake_pos_ns", "ready_pos_ns", "cm_pos_ns",
+        "bias_idd_core_pos_ns", "bias_vbcm_pos_ns", "bias_vcmi_pos_ns", "bias_pos_ns", "ibias_pos_ns",
+        "cm_release_pos_ns", "bias_margin_pos_ns",
+    ]
+    assert float(figures["wake_ns"]) == pytest.approx(794.991, abs=1e-3)
+    assert float(figures["cm_ns"]) == pytest.approx(694.991, abs=1e-3)
+    assert float(figures["bias_ns"]) == pytest.approx(410.5, abs=1e-3)
+    assert float(figures["bias_margin_ns"]) == pytest.approx(39.5, abs=1e-3)
+    assert float(figures["ibias_ns"]) == pytest.approx(299.5, abs=1e-3)
+    assert figures["bad_after_ready"] == "0"
+    assert float(figures["bias_vbcm_neg_ns"]) == pytest.approx(380.5, abs=1e-3)
 
 
 @pytest.mark.parametrize(

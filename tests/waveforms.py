@@ -172,3 +172,69 @@ def startup_bench(residue_deviations, vocm_deviations, bias_corners, vdd=1.2,
             changes += [(start + 50 * NS, base + deviation), (start + 99.9 * NS, base)]
         build.steps(name, changes, initial=base)
     return build
+
+
+def wake_run(wakes, stop, nets, idd_core, ibias_probe, vdd=1.2, runts=(), gated_runts=()):
+    """A start-up run with whole wakes and en pulses that never reach ready.
+
+    clk rises at k * 100 + 10 ns and falls at k * 100 + 60 ns, and p2e falls at
+    k * 100 + 105 ns, reaching 99% of vdd 1 ps later. Each wake is a dict with
+    the times at which en rises and falls (fall None for the end of the run),
+    ready rises (None for never) and cm_rst falls, its input vin, and its residue and vocm
+    deviations (V) at every p2e falling edge after en, from 0.125 V and 0.6 V.
+    clk_gated passes every clk pulse from the second clk edge after en (the first
+    with caught set) until en falls. runts lists (rise, fall) pulses of en, and
+    gated_runts (time, level, width) pulses of clk_gated. nets maps each bias
+    net column to (time, V) corners, and idd_core and ibias_probe are (time, A)
+    corners.
+    """
+    build = Builder(stop)
+    clock_rises = np.arange(10, stop / NS, 100) * NS
+    build.pulses("clk", vdd, [(rise, rise + 50 * NS) for rise in clock_rises])
+    build.pulses("p2e", vdd, [(rise + 49 * NS, rise + 95 * NS) for rise in clock_rises if rise + 95 * NS < stop])
+    build.constant("vdd", vdd)
+
+    # Logic of each wake
+    en_windows = list(runts)
+    ready_windows, reset_changes, gated_windows = [], [], []
+    vin_changes = []
+    for wake in wakes:
+        fall = wake["fall"] if wake["fall"] is not None else stop
+        en_windows.append((wake["rise"], fall))
+        if wake["ready"] is not None:
+            ready_windows.append((wake["ready"], fall))
+        reset_changes += [(wake["release"], 0.0), (fall, vdd)]
+        later = clock_rises[clock_rises > wake["rise"]]
+        first = later[0] if wake.get("caught") else later[1]
+        gated_windows += [(rise, rise + 50 * NS) for rise in later if first <= rise < fall]
+        vin_changes.append((wake["rise"] - 50 * NS, wake["vin"]))
+    build.pulses("en", vdd, sorted(en_windows))
+    build.pulses("ready", vdd, ready_windows)
+    build.steps("cm_rst", sorted(reset_changes), initial=vdd)
+    build.steps("vin", vin_changes[1:], initial=wakes[0]["vin"])
+
+    # Gated clock with any runt pulses
+    corners = [(0.0, 0.0)]
+    pulses = [(rise, vdd, fall - rise) for rise, fall in gated_windows] + list(gated_runts)
+    for rise, level, width in sorted(pulses):
+        corners += [(rise, 0.0), (rise + EDGE, level), (rise + width, level), (rise + width + EDGE, 0.0)]
+    corners.append((stop, 0.0))
+    build.add("clk_gated", corners)
+
+    # Residue and vocm held from 50 ns before each p2e falling edge
+    for name, base, key in (("vres", 0.125, "residues"), ("vocm", 0.6, "vocm")):
+        changes = []
+        for wake in wakes:
+            fall = wake["fall"] if wake["fall"] is not None else stop
+            edges = [rise + 95 * NS for rise in clock_rises if wake["rise"] < rise + 95 * NS < fall]
+            deviations = list(wake[key]) + [0.0] * (len(edges) - len(wake[key]))
+            for edge, deviation in zip(edges, deviations):
+                changes += [(edge - 45 * NS, base + deviation), (edge + 4.9 * NS, base)]
+        build.steps(name, changes, initial=base)
+
+    # Bias currents and nets
+    build.add("idd_core", idd_core)
+    build.add("ibias_probe", ibias_probe)
+    for name, corners in nets.items():
+        build.add(name, corners)
+    return build
