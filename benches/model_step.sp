@@ -1,4 +1,4 @@
-* OTA core and network, three single conversions
+* OTA core and network, four single conversions
 * Operating point: DC in the amplify phase, with the two bench-side servos of the
 * ota_gain bench. The differential servo drives the summing nodes through 50 ohm
 * until the output is zero, and an integrator holds the CMFB sense node at
@@ -7,8 +7,9 @@
 * transient that follows. The network then samples from 4 ns to 49 ns and
 * amplifies from 53 ns, and the residue is read 46 ns after p2 rises, as the
 * stage reads it. The first two conversions sample +0.25 V and -0.25 V with D
-* held at 0, a 0.5 V step at the output. The third samples +0.375 V with D held
-* at +1.
+* held at 0, a 0.5 V step at the output. The last two sample +0.46875 V and
+* +0.15625 V with D held at +1, which sets the curve of the sampling error and
+* the reference.
 
 .include stage/next_stage_load.spice
 
@@ -117,8 +118,8 @@ let vdd = v(vdd)
 wrdata step_fall.txt vres vin vref p1e p2 vdd
 destroy all
 
-* D = +1 from +0.375 V
-alterparam vdiff=0.375
+* D = +1 from +0.46875 V
+alterparam vdiff=0.46875
 alterparam dhigh=1
 reset
 tran 20p 100n 0 50p
@@ -129,5 +130,18 @@ let p1e = v(p1e)
 let p2 = v(p2)
 let vdd = v(vdd)
 wrdata step_reference.txt vres vin vref p1e p2 vdd
+destroy all
+
+* D = +1 from +0.15625 V
+alterparam vdiff=0.15625
+reset
+tran 20p 100n 0 50p
+let vres = v(outp) - v(outn)
+let vin = v(vinp) - v(vinn)
+let vref = v(vrefp) - v(vrefn)
+let p1e = v(p1e)
+let p2 = v(p2)
+let vdd = v(vdd)
+wrdata step_reference_low.txt vres vin vref p1e p2 vdd
 .endc
 .end

@@ -46,6 +46,7 @@ class Parameters:
     ref_gain_ppm: float
     thr_hi_mv: float
     thr_lo_mv: float
+    sample_curve_ppm: float = 0.0
 
     def overrides(self):
         """Model parameters by their SystemVerilog names."""
@@ -135,15 +136,57 @@ def sampling_error(steps, gain_db, gain_full_db, beta, offset_mv):
     return (slope - 1) * 1e6, (held[0] - slope * first) * 1e3
 
 
+def held_input(level, sample_gain_ppm, sample_offset_mv, sample_curve_ppm=0.0):
+    """Held input for a bench input, as the model computes it."""
+    gain_error = (sample_gain_ppm + sample_curve_ppm * (level / FULL_SCALE) ** 2) * 1e-6
+    return (1 + gain_error) * level + sample_offset_mv * 1e-3
+
+
+def without_static_error(residue, gain_db, gain_full_db, beta, offset_mv):
+    """Residue less the OTA's static error that the model would add to it."""
+    return residue - (closed_loop(residue, gain_db, gain_full_db, beta, offset_mv) - residue)
+
+
+def sampling_curve(steps, pair, gain_db, gain_full_db, beta, offset_mv):
+    """Gain error at zero input, its rise at full scale, both in ppm, and the offset in mV.
+
+    The held input is taken as (1 + (g + c (vin/0.5)^2) 1e-6) vin + offset. steps
+    holds two D = 0 conversions on either side of zero, each taken back to its held
+    input as sampling_error does. pair holds two conversions at one D at unlike
+    inputs, whose residues, less the OTA's static error, differ by twice the
+    difference of their held inputs. All are (input, residue) in volts.
+    """
+    if len(steps) != 2 or len(pair) != 2:
+        raise ParameterError(f"need two D = 0 conversions and a pair, not {len(steps)} and {len(pair)}")
+    (first, _), (second, _) = steps
+    if first * second >= 0 or abs(first - second) < 0.1:
+        raise ParameterError(f"D = 0 conversions at {first:g} V and {second:g} V are not on either side of zero")
+    (high, high_residue), (low, low_residue) = pair
+    if abs(high - low) < 0.1:
+        raise ParameterError(f"paired conversions at {high:g} V and {low:g} V lie too close together")
+    static = (gain_db, gain_full_db, beta, offset_mv)
+
+    # Rows of (gain error, curve, offset) against the held input less the bench input
+    rows, sides = [], []
+    for level, residue in steps:
+        rows.append((level, level**3 / FULL_SCALE**2, 1.0))
+        sides.append((residue - closed_loop(2 * level, *static)) / 2)
+    rows.append((high - low, (high**3 - low**3) / FULL_SCALE**2, 0.0))
+    spread = without_static_error(high_residue, *static) - without_static_error(low_residue, *static)
+    sides.append(spread / 2 - (high - low))
+    gain, curve, offset = np.linalg.solve(np.array(rows), np.array(sides))
+    return float(gain) * 1e6, float(curve) * 1e6, float(offset) * 1e3
+
+
 def reference_error(level, vref, residue, gain_db, gain_full_db, beta, offset_mv, sample_gain_ppm,
-                    sample_offset_mv):
+                    sample_offset_mv, sample_curve_ppm=0.0):
     """Gain error in ppm of the reference that reaches the network, from a D = +1 conversion.
 
     The residue, less the OTA's static error, is taken back to the DAC level that
     gives it from the held input.
     """
-    held = (1 + sample_gain_ppm * 1e-6) * level + sample_offset_mv * 1e-3
-    ideal = residue - (closed_loop(residue, gain_db, gain_full_db, beta, offset_mv) - residue)
+    held = held_input(level, sample_gain_ppm, sample_offset_mv, sample_curve_ppm)
+    ideal = without_static_error(residue, gain_db, gain_full_db, beta, offset_mv)
     return ((2 * held - ideal) / vref - 1) * 1e6
 
 
@@ -227,11 +270,12 @@ def measure(folder, files=None, runs=None):
     if not 0 < beta < 1 or loop_bw_mhz <= 0:
         raise ParameterError(f"loop run gives beta {beta:g} and bandwidth {loop_bw_mhz:g} MHz")
 
-    # Slew rate and sampling error from a D = 0 conversion each way, reference from D = +1
+    # Slew rate and sampling error from a D = 0 conversion each way and two at D = +1,
+    # reference from the higher of those two
     run = spice_run.run("model_step", "benches/model_step.sp", folder / "step", files=files)
     runs.append(run)
     readings = {}
-    for case in ("rise", "fall", "reference"):
+    for case in ("rise", "fall", "reference", "reference_low"):
         try:
             wave = read_wrdata(
                 folder / "step" / f"step_{case}.txt", ("time", "vres", "vin", "vref", "p1e", "p2", "vdd")
@@ -241,11 +285,14 @@ def measure(folder, files=None, runs=None):
         readings[case] = step_reading(wave) + (float(wave["vref"][-1]),)
     slew = min(readings["rise"][2], readings["fall"][2])
     static = (gain_db, gain_full_db, beta, offset_mv)
-    sample_gain_ppm, sample_offset_mv = sampling_error(
-        [readings[case][:2] for case in ("rise", "fall")], *static
+    sample_gain_ppm, sample_curve_ppm, sample_offset_mv = sampling_curve(
+        [readings[case][:2] for case in ("rise", "fall")],
+        [readings[case][:2] for case in ("reference", "reference_low")], *static,
     )
     level, residue, _, vref = readings["reference"]
-    ref_gain_ppm = reference_error(level, vref, residue, *static, sample_gain_ppm, sample_offset_mv)
+    ref_gain_ppm = reference_error(
+        level, vref, residue, *static, sample_gain_ppm, sample_offset_mv, sample_curve_ppm
+    )
 
     # Comparator thresholds
     names = ("thr_hi_low", "thr_hi_high", "thr_lo_low", "thr_lo_high")
@@ -257,5 +304,5 @@ def measure(folder, files=None, runs=None):
 
     return Parameters(
         gain_db, gain_full_db, beta, loop_bw_mhz, slew, offset_mv, sample_gain_ppm, sample_offset_mv,
-        ref_gain_ppm, thr_hi, thr_lo,
+        ref_gain_ppm, thr_hi, thr_lo, sample_curve_ppm,
     )

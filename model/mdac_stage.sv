@@ -11,8 +11,10 @@ module mdac_stage #(
   parameter real SLEW_V_PER_NS  = 0.1,
   parameter real OFFSET_MV      = 0.0,
 
-  // sampled input against the bench input: (1 + gain error) vin + offset
+  // sampled input against the bench input: (1 + gain error) vin + offset, with a
+  // gain error that grows by SAMPLE_CURVE_PPM from zero input to full scale
   parameter real SAMPLE_GAIN_PPM  = 0.0,
+  parameter real SAMPLE_CURVE_PPM = 0.0,
   parameter real SAMPLE_OFFSET_MV = 0.0,
 
   // reference at the sampling capacitors against the bench's
@@ -88,6 +90,14 @@ module mdac_stage #(
     return OFFSET_MV * 1.0e-3 + v * (1.0 / GainZero + (1.0 / GainFull - 1.0 / GainZero) * ratio * ratio);
   endfunction
 
+  // Held input: the sampling gain error follows the square of the input
+  function automatic real held_input(input real v);
+    real ratio;
+    ratio = v / FullScale;
+    return (1.0 + (SAMPLE_GAIN_PPM + SAMPLE_CURVE_PPM * ratio * ratio) * 1.0e-6) * v
+           + SAMPLE_OFFSET_MV * 1.0e-3;
+  endfunction
+
   // Settled residue: that input, seen through the feedback factor, comes off the ideal
   function automatic real closed_loop(input real ideal);
     real v;
@@ -142,7 +152,7 @@ module mdac_stage #(
   // by the input switches' resistance, which the sampling error stands for.
   // Comparators held off by cmp_en leave both outputs low, which reads as D = -1.
   always @(negedge p1e) begin
-    vin_held = (1.0 + SAMPLE_GAIN_PPM * 1.0e-6) * (vinp - vinn) + SAMPLE_OFFSET_MV * 1.0e-3;
+    vin_held = held_input(vinp - vinn);
     high = cmp_en && ((vinp - vinn) * 1.0e3 > THR_HI_MV);
     low  = cmp_en && ((vinp - vinn) * 1.0e3 > THR_LO_MV);
   end

@@ -158,6 +158,7 @@ def test_overrides_use_model_names():
         "GAIN_DB": 80, "GAIN_FULL_DB": 79, "BETA": 0.41, "LOOP_BW_MHZ": 55,
         "SLEW_V_PER_NS": 0.1, "OFFSET_MV": 0.01, "SAMPLE_GAIN_PPM": 120,
         "SAMPLE_OFFSET_MV": -0.002, "REF_GAIN_PPM": -70, "THR_HI_MV": 124.7, "THR_LO_MV": -124.1,
+        "SAMPLE_CURVE_PPM": 0.0,
     }
 
 
@@ -208,6 +209,68 @@ def test_reference_error_follows_the_bench_reference():
     residue = model_residue(0.375, 1, ref_gain_ppm=0.0, vref=0.49)
     assert parameters.reference_error(0.375, 0.49, residue, *STATIC, 0.0, 0.0) == pytest.approx(0.0, abs=0.5)
     assert parameters.reference_error(0.375, 0.5, residue, *STATIC, 0.0, 0.0) == pytest.approx(-2e4, rel=1e-3)
+
+
+def curved_residue(level, decision, gain_ppm, curve_ppm, offset_mv, ref_ppm=0.0):
+    held = parameters.held_input(level, gain_ppm, offset_mv, curve_ppm)
+    return parameters.closed_loop(2 * held - decision * 0.5 * (1 + ref_ppm * 1e-6), *STATIC)
+
+
+def test_held_input_by_hand():
+    # 100 ppm at zero, 300 ppm more at 0.5 V: 0.25 V gains 175 ppm
+    assert parameters.held_input(0.25, 100.0, 0.002, 300.0) == pytest.approx(0.25 * 1.000175 + 2e-6, abs=1e-12)
+    assert parameters.held_input(-0.5, 100.0, 0.0, 300.0) == pytest.approx(-0.5 * 1.0004, abs=1e-12)
+    assert parameters.held_input(0.25, 100.0, 0.0) == pytest.approx(0.25 * 1.0001, abs=1e-12)
+
+
+@pytest.mark.parametrize("gain_ppm, curve_ppm, offset_mv", [(240.0, -190.0, 0.0015), (-30.0, 80.0, -0.004)])
+def test_sampling_curve_is_recovered(gain_ppm, curve_ppm, offset_mv):
+    steps = [(level, curved_residue(level, 0, gain_ppm, curve_ppm, offset_mv)) for level in (0.25, -0.25)]
+    pair = [(level, curved_residue(level, 1, gain_ppm, curve_ppm, offset_mv, -80.0)) for level in (0.46875, 0.15625)]
+    found_gain, found_curve, found_offset = parameters.sampling_curve(steps, pair, *STATIC)
+    assert found_gain == pytest.approx(gain_ppm, abs=0.5)
+    assert found_curve == pytest.approx(curve_ppm, abs=1.0)
+    assert found_offset == pytest.approx(offset_mv, abs=1e-5)
+
+
+def test_sampling_curve_in_either_order():
+    steps = [(level, curved_residue(level, 0, 240.0, -190.0, 0.0015)) for level in (0.25, -0.25)]
+    pair = [(level, curved_residue(level, 1, 240.0, -190.0, 0.0015)) for level in (0.46875, 0.15625)]
+    forward = parameters.sampling_curve(steps, pair, *STATIC)
+    backward = parameters.sampling_curve(steps[::-1], pair[::-1], *STATIC)
+    assert backward == pytest.approx(forward, abs=1e-6)
+
+
+def test_sampling_curve_of_a_straight_line_is_zero():
+    # The two-point fit and the curve fit agree where the held input is linear
+    steps = [(level, model_residue(level, 0, 120.0, 0.003)) for level in (0.25, -0.25)]
+    pair = [(level, model_residue(level, 1, 120.0, 0.003)) for level in (0.46875, 0.15625)]
+    gain_ppm, curve_ppm, offset_mv = parameters.sampling_curve(steps, pair, *STATIC)
+    assert curve_ppm == pytest.approx(0.0, abs=0.5)
+    assert (gain_ppm, offset_mv) == pytest.approx(parameters.sampling_error(steps, *STATIC), abs=0.5)
+
+
+def test_reference_error_with_a_curve():
+    residue = curved_residue(0.46875, 1, 240.0, -190.0, 0.0015, -80.0)
+    found = parameters.reference_error(0.46875, 0.5, residue, *STATIC, 240.0, 0.0015, -190.0)
+    assert found == pytest.approx(-80.0, abs=0.5)
+    unbent = parameters.reference_error(0.46875, 0.5, residue, *STATIC, 240.0, 0.0015)
+    # Left out, the curve's 78 uV on the held input reads as 313 ppm of reference
+    assert unbent == pytest.approx(-80.0 + 2 * 190.0 * (0.46875 / 0.5) ** 2 * 0.46875 / 0.5, abs=0.5)
+
+
+@pytest.mark.parametrize(
+    "steps, pair",
+    [
+        ([(0.25, 0.5)], [(0.46875, 0.4375), (0.15625, -0.1875)]),
+        ([(0.25, 0.5), (0.2, 0.4)], [(0.46875, 0.4375), (0.15625, -0.1875)]),
+        ([(0.25, 0.5), (-0.25, -0.5)], [(0.46875, 0.4375), (0.42, 0.34)]),
+        ([(0.25, 0.5), (-0.25, -0.5)], [(0.46875, 0.4375)]),
+    ],
+)
+def test_sampling_curve_needs_its_four_conversions(steps, pair):
+    with pytest.raises(ParameterError):
+        parameters.sampling_curve(steps, pair, *STATIC)
 
 
 def step_wave(vin=0.25, final=0.5, slope=0.1, with_p2=True):
