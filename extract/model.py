@@ -1,12 +1,15 @@
 """Model against the transistor stage at sixteen input levels"""
 
 import argparse
+import math
 import os
 import sys
-from dataclasses import dataclass
+import tempfile
+from dataclasses import dataclass, fields
 from pathlib import Path
 
 from extract import model_run, parameters, residue, spice_run
+from extract.runs import EXTRACTED
 from extract.wave import WaveformError, read_wrdata
 
 # (k + 0.5)/16 - 0.5 V for k = 0 to 15, each at least 31 mV from a threshold
@@ -20,6 +23,16 @@ LEVEL_TOLERANCE = 1e-3
 
 # The model reads on a 1 ps grid
 READ_TOLERANCE = 2e-12
+
+# The model must account for all but a fifth of the stage's error against the
+# ideal residue. The ratio is never taken against less than 30 uV, so a stage that
+# close to the ideal leaves the model 6 uV, about what the stage residues move by
+# when reltol is divided by ten.
+RATIO_LIMIT = 0.2
+ERROR_FLOOR = 30e-6
+
+# Parameters and stage conversions of a model run, kept for a replay
+RECORD_FILE = "record.txt"
 
 
 class AgreementError(Exception):
@@ -87,6 +100,27 @@ def agreement(conversions, readings, levels):
     return rows, worst
 
 
+def stage_error(conversions):
+    """Largest distance of the stage's residues from 2Vin - D*Vref, in V."""
+    if not conversions:
+        raise AgreementError("no stage conversions")
+    errors = [abs(conversion.residue - conversion.ideal) for conversion in conversions]
+    if not all(math.isfinite(error) for error in errors):
+        raise AgreementError("a stage residue or its ideal is not a number")
+    return max(errors)
+
+
+def agreement_ratio(worst, error):
+    """Largest model-stage difference over the stage's error against the ideal.
+
+    The error is taken as ERROR_FLOOR wherever it is smaller.
+    """
+    for name, value in (("model-stage difference", worst), ("stage error", error)):
+        if not math.isfinite(value) or value < 0:
+            raise AgreementError(f"{name} of {value} V")
+    return worst / max(error, ERROR_FLOOR)
+
+
 def table(rows):
     lines = [f"{'vin_mv':>10} {'d_stage':>7} {'d_model':>7} {'stage_mv':>10} {'model_mv':>10} {'diff_uv':>8}"]
     for row in rows:
@@ -124,6 +158,77 @@ def parse_table(text):
     return rows
 
 
+def record(measured, conversions, note):
+    """Text of the parameters and stage conversions of a run, for a later replay."""
+    lines = [f"# Written by python3 -m extract.model: {note}"]
+    lines += [f"{field.name} = {float(getattr(measured, field.name))!r}" for field in fields(measured)]
+    lines.append("# conversion time_s vin_v vref_v decision residue_v")
+    for conversion in conversions:
+        lines.append(
+            f"conversion {float(conversion.time)!r} {float(conversion.vin)!r} {float(conversion.vref)!r} "
+            f"{conversion.decision:d} {float(conversion.residue)!r}"
+        )
+    return "\n".join(lines) + "\n"
+
+
+def read_record(text, source=RECORD_FILE):
+    """Parameters and stage conversions from a record, checked against the sixteen levels."""
+    names = [field.name for field in fields(parameters.Parameters)]
+    values = {}
+    conversions = []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        try:
+            if words[0] == "conversion" and len(words) == 6:
+                time, vin, vref, residue_value = (float(words[index]) for index in (1, 2, 3, 5))
+                decision = int(words[4])
+                if decision not in (-1, 0, 1):
+                    raise ValueError(f"decision {decision}")
+                ideal = 2 * vin - decision * vref
+                conversions.append(residue.Conversion(
+                    time, vin, vref, decision, residue_value, ideal, residue_value - ideal,
+                    residue.decision_is_legal(decision, vin, vref),
+                ))
+            elif len(words) == 3 and words[1] == "=" and words[0] in names and words[0] not in values:
+                values[words[0]] = float(words[2])
+            else:
+                raise ValueError("not a parameter or a conversion")
+        except ValueError as error:
+            raise AgreementError(f"{source}: line {number} is garbled ({error}): {line.strip()}") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise AgreementError(f"{source}: no {', '.join(missing)}")
+    bad = [name for name, value in values.items() if not math.isfinite(value)]
+    if bad:
+        raise AgreementError(f"{source}: {bad[0]} is not a number")
+    return parameters.Parameters(**values), stage_conversions(conversions, LEVELS)
+
+
+def replay(path, folder):
+    """Model against the recorded stage: (rows, largest difference, stage error)."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise AgreementError(f"{path}: cannot read ({error.strerror})") from None
+    measured, conversions = read_record(text, str(path))
+    readings, _ = model_run.run(
+        folder, measured.overrides(), model_levels(LEVELS), [conversion.time for conversion in conversions]
+    )
+    rows, worst = agreement(conversions, readings, LEVELS)
+    return rows, worst, stage_error(conversions)
+
+
+def ratio_report(worst, error):
+    return "\n".join([
+        f"stage_error_mv = {error * 1e3:.4f}",
+        f"agreement_mv = {worst * 1e3:.4f}",
+        f"agreement_ratio = {agreement_ratio(worst, error):.4f}",
+    ])
+
+
 def run_stage(folder, levels, files=None):
     """Transistor stage at the levels; returns (conversions, spice_run.Run)."""
     folder = Path(folder)
@@ -141,7 +246,13 @@ def run_stage(folder, levels, files=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m extract.model", description=__doc__)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument(
+        "--replay", metavar="RECORD",
+        help="run the model alone against a recorded stage run, and fail above the ratio limit",
+    )
     arguments = parser.parse_args(argv)
+    if arguments.replay:
+        return main_replay(arguments.replay, arguments.folder)
     if not arguments.folder:
         print("model: error: no run folder; set SIGNOFF_DIR or give --folder", file=sys.stderr)
         return 1
@@ -162,6 +273,8 @@ def main(argv=None):
             [conversion.time for conversion in conversions],
         )
         rows, worst = agreement(conversions, readings, LEVELS)
+        error = stage_error(conversions)
+        (folder / RECORD_FILE).write_text(record(measured, conversions, record_note()))
     except (spice_run.SpiceError, parameters.ParameterError, model_run.ModelError, AgreementError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
@@ -177,7 +290,37 @@ def main(argv=None):
     print(f"cpu_model_s = {model_cpu:.2f}")
     print(f"cpu_total_s = {blocks_cpu + stage_run.cpu_seconds + model_cpu:.1f}")
     print(f"decision_mismatches = {sum(row.stage_decision != row.model_decision for row in rows)}")
-    print(f"agreement_mv = {worst * 1e3:.4f}")
+    print(ratio_report(worst, error))
+    return 0
+
+
+def record_note():
+    """Corner and netlist of the run, for the record's first line."""
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    try:
+        text = Path(netlist).read_text() if netlist else ""
+    except OSError:
+        text = ""
+    kind = "extracted OTA core" if EXTRACTED.search(text) else "schematic OTA core"
+    return f"corner {corner}, {kind}"
+
+
+def main_replay(record, folder=None):
+    """Replay a record and judge the ratio; returns the exit status."""
+    try:
+        with tempfile.TemporaryDirectory(prefix="model_replay_") as scratch:
+            rows, worst, error = replay(record, Path(folder or scratch))
+            print(table(rows))
+            print(ratio_report(worst, error))
+            ratio = agreement_ratio(worst, error)
+    except (model_run.ModelError, AgreementError) as error:
+        print(f"model: error: {error}", file=sys.stderr)
+        return 1
+    if ratio > RATIO_LIMIT:
+        print(f"model: replay fails: agreement_ratio {ratio:.4f} above {RATIO_LIMIT}")
+        return 1
+    print(f"model: replay passes: agreement_ratio {ratio:.4f} within {RATIO_LIMIT}")
     return 0
 
 

@@ -148,6 +148,14 @@ def test_model_gain_error_matches_its_equation(tmp_path):
     assert [row.residue for row in rows] == pytest.approx(expected, abs=1e-9)
 
 
+def test_model_sampling_curve_by_hand(tmp_path):
+    # At -0.4 V the gain error is 200 - 800 * 0.64 = -312 ppm, at zero 200 ppm
+    rows = model_residues(tmp_path, {"SAMPLE_GAIN_PPM": 200.0, "SAMPLE_CURVE_PPM": -800.0})
+    assert rows[0].residue == pytest.approx(-0.3 + 0.8 * 312e-6, abs=1e-9)
+    assert rows[1].residue == pytest.approx(0.0, abs=1e-9)
+    assert rows[2].residue == pytest.approx(0.1 + 0.6 * (200 - 800 * 0.36) * 1e-6, abs=1e-9)
+
+
 def test_flat_gain_and_offset_by_hand(tmp_path):
     # v = -0.3 - (0.2 mV + v / 1000) / 0.4 gives v = -0.3005 / 1.0025
     rows = model_residues(tmp_path, {"GAIN_DB": 60.0, "GAIN_FULL_DB": 60.0, "OFFSET_MV": 0.2})
@@ -188,3 +196,102 @@ def test_table_that_does_not_add_up_fails():
     text = model.table(rows).replace("100.00", "200.00")
     with pytest.raises(AgreementError):
         model.parse_table(text)
+
+
+def test_stage_error_is_the_largest_distance_from_the_ideal():
+    stage = conversions([-0.2998, 0.00005, 0.0999])
+    assert model.stage_error(stage) == pytest.approx(2e-4, abs=1e-12)
+
+
+@pytest.mark.parametrize("shifts", [(2e-4, -1e-4, 0.0), (0.0, -1e-4, -2e-4)])
+def test_stage_error_in_either_order(shifts):
+    ideal = [-0.3, 0.0, 0.1]
+    stage = conversions([value + shift for value, shift in zip(ideal, shifts)])
+    assert model.stage_error(stage) == pytest.approx(2e-4, abs=1e-12)
+
+
+def test_stage_error_without_conversions_fails():
+    with pytest.raises(AgreementError):
+        model.stage_error([])
+
+
+def test_stage_error_of_no_number_fails():
+    with pytest.raises(AgreementError):
+        model.stage_error(conversions([-0.3, float("nan"), 0.1]))
+
+
+def test_known_ratios():
+    # 20 uV against 100 uV, and 6 uV against the 30 uV floor
+    assert model.agreement_ratio(20e-6, 100e-6) == pytest.approx(0.2)
+    assert model.agreement_ratio(6e-6, 10e-6) == pytest.approx(0.2)
+    assert model.agreement_ratio(12e-6, 60e-6) == pytest.approx(0.2)
+    assert model.agreement_ratio(40e-6, 100e-6) == pytest.approx(0.4)
+
+
+def test_ratio_parts_are_not_swapped():
+    assert model.agreement_ratio(10e-6, 200e-6) == pytest.approx(0.05)
+    assert model.agreement_ratio(200e-6, 10e-6) == pytest.approx(200 / 30)
+
+
+@pytest.mark.parametrize("worst, error", [(float("nan"), 1e-4), (1e-5, float("inf")), (-1e-5, 1e-4), (1e-5, -1e-4)])
+def test_garbled_ratio_parts_fail(worst, error):
+    with pytest.raises(AgreementError):
+        model.agreement_ratio(worst, error)
+
+
+def record_text(skip=None, extra=""):
+    """A record of a stage at the ideal residue on the sixteen levels, less lines that start with skip."""
+    measured = parameters.Parameters(81.4, 81.0, 0.415, 55.7, 0.095, 0.0, 104.0, 0.003, -76.0, 124.7, -124.1, -50.0)
+    rows = []
+    for index, level in enumerate(model.LEVELS):
+        decision = 1 if level > 0.125 else (-1 if level < -0.125 else 0)
+        ideal = 2 * level - decision * 0.5
+        rows.append(Conversion((905 + 100 * index + 0.003) * NS, level, 0.5, decision, ideal, ideal, 0.0, True))
+    text = model.record(measured, rows, "corner tt, nokit test")
+    lines = [line for line in text.splitlines() if skip is None or not line.startswith(skip)]
+    return "\n".join(lines) + "\n" + extra
+
+
+def test_record_reads_back():
+    measured, stage = model.read_record(record_text())
+    assert measured.sample_curve_ppm == -50.0
+    assert measured.gain_db == 81.4
+    assert [conversion.vin for conversion in stage] == list(model.LEVELS)
+    assert stage[0].decision == -1 and stage[-1].decision == 1
+    assert model.stage_error(stage) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize(
+    "skip, extra, message",
+    [
+        ("gain_db", "", "no gain_db"),
+        (None, "gain_db = 80.0\n", "garbled"),
+        (None, "conversion 1e-6 0.1 0.5 2 0.1\n", "garbled"),
+        (None, "conversion 1e-6 0.1 0.5 0\n", "garbled"),
+        (None, "beta = x\n", "garbled"),
+        (None, "loop bandwidth 55\n", "garbled"),
+        ("conversion 1.50", "", "15 conversions"),
+    ],
+)
+def test_garbled_record_fails(skip, extra, message):
+    with pytest.raises(AgreementError, match=message):
+        model.read_record(record_text(skip=skip, extra=extra))
+
+
+def test_replay_of_the_ideal_stage(tmp_path):
+    # A stage at the ideal residue leaves the model's own error against the 30 uV floor
+    path = tmp_path / "record.txt"
+    path.write_text(record_text())
+    rows, worst, error = model.replay(path, tmp_path / "model")
+    assert error == pytest.approx(0.0, abs=1e-12)
+    assert worst == pytest.approx(max(abs(row.model_residue - row.stage_residue) for row in rows))
+    assert worst > 50e-6
+    assert model.main(["--replay", str(path), "--folder", str(tmp_path / "again")]) == 1
+
+
+def test_replay_of_the_recorded_tt_run(tmp_path):
+    record_path = model_run.ROOT / "tests" / "cases" / "model" / "tt_record.txt"
+    rows, worst, error = model.replay(record_path, tmp_path)
+    assert [row.stage_decision for row in rows] == [row.model_decision for row in rows]
+    assert error > model.ERROR_FLOOR
+    assert model.agreement_ratio(worst, error) <= model.RATIO_LIMIT
