@@ -297,20 +297,19 @@ def main(argv=None):
 def record_note():
     """Corner and netlist of the run, for the record's first line."""
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
     try:
-        text = Path(netlist).read_text() if netlist else ""
-    except OSError:
-        text = ""
+        text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    except (KeyError, OSError):
+        return f"corner {corner}, netlist unknown"
     kind = "extracted OTA core" if EXTRACTED.search(text) else "schematic OTA core"
     return f"corner {corner}, {kind}"
 
 
-def main_replay(record, folder=None):
+def main_replay(path, folder=None):
     """Replay a record and judge the ratio; returns the exit status."""
     try:
         with tempfile.TemporaryDirectory(prefix="model_replay_") as scratch:
-            rows, worst, error = replay(record, Path(folder or scratch))
+            rows, worst, error = replay(path, Path(folder or scratch))
             print(table(rows))
             print(ratio_report(worst, error))
             ratio = agreement_ratio(worst, error)
