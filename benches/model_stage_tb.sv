@@ -21,7 +21,7 @@ module model_stage_tb #(
   localparam real Delay  = 10.0;
   localparam real Period = 100.0;
   localparam real Edge   = 0.1;
-  localparam real Enable = 30.0;
+  localparam real Enable = 5.0;
 
   localparam real Vcm  = 0.6;
   localparam real Vref = 0.5;

@@ -1,6 +1,6 @@
 * firmdac residue at 10 MS/s
 * Operating point: a transient from power-up (uic, supplies ramped). en rises at
-* 30 ns with the clock running, the sequencer wakes the stage, and only
+* 5 ns, ahead of the first clk edge, the sequencer wakes the stage, and only
 * conversions after ready are judged.
 
 .include benches/residue_stage.spice
@@ -8,7 +8,7 @@
 * input: one level a conversion, changed as sampling starts
 * Each level is converted at least twice in a row after a full-scale step or a
 * change of level, so that the second conversion shows what the first one left.
-.param t0={tdelay+8*tper}
+.param t0={tdelay+6*tper}
 .include benches/residue_levels.spice
 
 .end

@@ -5,7 +5,7 @@
 .include benches/sources.spice
 
 * enable
-ven en_src 0 pwl(0 0 30n 0 {30n+tedge} {vdd})
+ven en_src 0 pwl(0 0 5n 0 {5n+tedge} {vdd})
 ren en_src en 50
 
 xdut vinp vinn voutp voutn vrefp vrefn vcm ibias clk p1 p1e p2 p2e en ready d_hi d_lo vdd 0

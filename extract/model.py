@@ -16,7 +16,7 @@ from extract.wave import WaveformError, read_wrdata
 LEVELS = tuple((k + 0.5) / 16 - 0.5 for k in range(16))
 
 # First level starts after ready, as in the residue bench
-FIRST_LEVEL = model_run.DELAY + 8 * model_run.PERIOD
+FIRST_LEVEL = model_run.DELAY + 6 * model_run.PERIOD
 
 # Inputs this close to a level are taken as that level
 LEVEL_TOLERANCE = 1e-3

@@ -126,5 +126,5 @@ def test_record_is_coherent_near_one_megahertz():
 
 def test_schedule_samples_each_period():
     levels, reads = converter.schedule([0.1, -0.2])
-    assert [time for time, _ in levels] == pytest.approx([810.05e-9, 910.05e-9])
-    assert reads == pytest.approx([905.003e-9, 1005.003e-9])
+    assert [time for time, _ in levels] == pytest.approx([610.05e-9, 710.05e-9])
+    assert reads == pytest.approx([705.003e-9, 805.003e-9])

@@ -98,7 +98,7 @@ def test_level_source_holds_each_level():
 
 def test_model_levels_change_mid_ramp():
     times, values = zip(*model.model_levels((0.1, 0.2)))
-    assert times == pytest.approx((810.05 * NS, 910.05 * NS))
+    assert times == pytest.approx((610.05 * NS, 710.05 * NS))
     assert values == (0.1, 0.2)
 
 
@@ -127,7 +127,7 @@ def model_residues(tmp_path, overrides, levels=LEVELS):
                 "SLEW_V_PER_NS": 1.0, "OFFSET_MV": 0.0, "SAMPLE_GAIN_PPM": 0.0,
                 "SAMPLE_OFFSET_MV": 0.0}
     settings.update(overrides)
-    reads = [(905 + 100 * index + 0.003) * NS for index in range(len(levels))]
+    reads = [(705 + 100 * index + 0.003) * NS for index in range(len(levels))]
     rows, _ = model_run.run(tmp_path, settings, model.model_levels(levels), reads)
     return rows
 
