@@ -21,6 +21,12 @@ Children of a cell dropped by the sign-off netlist.
 Estimated wire loads refused by LVS.
    LVS refuses ideal elements, so the drawn cells ``ota``, ``cmfb`` and ``bias`` carry no estimated wire load. Their wiring comes from the extracted layout in every row that runs on the core.
 
+Noise totals of the kit's MOS devices.
+   ngspice's integrated noise total of each PSP device, which the kit loads through OSDI, read about 4775 V, while the device's separate noise terms were right. ``extract.noise`` adds each device's terms and checks their sum against the analysis's own output total.
+
+Gmin stepping at every DC level.
+   About 40% of the ``ota_gain`` bench's time at tt goes into DC operating points, because the plain Newton solve from the previous level fails at every level before gmin stepping finds the point. Starting every point with gmin stepping (``noopiter``) halved that part, but at ff_hot_low it found a false point with M1a 290 mV out of saturation and a gain of -111 dB. The option was not kept.
+
 Amplifier and common-mode loop
 ------------------------------
 
@@ -90,6 +96,12 @@ Bias and start-up
 Bias start-up timed on clock feedthrough.
    The ibias current carries about 1% of clock feedthrough at each phase edge, so a sample-by-sample band read the bias as settling 1280 ns after en at tt. The current is now judged on its average over one clock period, which settles 280 ns after en at every corner.
 
+Bias start-up timed on the bench's current source.
+   The bias time was read on the ibias pin, which carries the bench's 20 uA as soon as the power-down switch closes, so its 281 ns at every corner was the sequencer's own timing. The start-up bench now meters the core's supply apart from the other blocks and times the bias on the period average of that current (within 1%) and on vbcm and vcmi (within 1 mV). On that figure the bias settles 229 to 244 ns after cm_rst is released, because the second stage's current follows the output common mode, which the CMFB leaves open while cm_rst holds its sense in reset.
+
+Common mode late after a wake at +0.5 V.
+   With the comparators held off the decode reads D = -1, so a +0.5 V input drives the output past full scale until cmp_en rises, and the common mode only starts to recover then. With the bias count alone shortened, ``cm_startup`` read 995 ns at four corners at the worst en phase. cmp_en now rises one cycle after cm_rst is released instead of two, and ready two cycles after cmp_en, so ready comes at the seventh gated edge instead of the eighth and the common mode settles by 895 ns.
+
 ready at power-up.
    ready rose to 0.16 V for about a nanosecond while the supply ramped through 0.8 V, before the flops hold a state. The runt figure of the start-up bench starts at 10 ns. Through the runt en pulses ready stays below 3 mV.
 
@@ -117,6 +129,12 @@ Unknown outputs in the RTL simulation.
 Power grid of the flow did not fit.
    The stock power grid of the flow stopped with PDN-0185 on a core 50 um wide, because its straps did not fit. The flow now places the core at 15% utilisation, about 62 um wide, and the grid fits.
 
+Power grid too large for the thermometer count.
+   The thermometer count has 11 cells against 32, so at 15% utilisation the core shrank below the width that the stock grid's straps need, and PDN-0185 came back. The flow now sets the core by size.
+
+Inverters and a buffer left by synthesis.
+   Yosys took cm_rst from a QN output and inverted it again, and abc left a buffer where a double inversion had been. The flop that resets high is now mapped on its own, and ``opt_expr -full`` folds the inversions before abc.
+
 Cell models unknown in Icarus 12.
    Icarus 12 leaves the delayed signals of the kit cells' timing checks undriven, so every clocked output of the synthesised netlist stayed unknown and the reset test read 4 unknown outputs. The benches need Icarus 13, and CI checks its version.
 
@@ -125,6 +143,9 @@ Real-number model
 
 Model with gain and offset alone was 0.138 mV off at tt.
    The stage's static error did not follow the OTA's finite gain alone. The top-plate switch leaves part of its channel charge on the held input, split between the sides by the input switches, so the held input carries a gain and an offset error, and the reference that reaches the sampling capacitors differs from the bench's. The step block run now converts +0.25 V and -0.25 V with D held at 0 and +0.375 V with D held at +1, and the model takes a sampling gain, a sampling offset and a reference gain from it. The difference at tt fell to 0.0099 mV.
+
+Model 0.06 mV off at ss_cold.
+   At ss_cold the held input bends with the input, so a sampling gain taken at +-0.25 V missed the full-scale levels, and the model's agreement was 0.0605 mV against 0.0099 mV at tt. A 16-level step run without comparators matched the stage within 7 uV, which cleared comparator kickback. The model now lets the sampling gain error grow with the square of the input (SAMPLE_CURVE_PPM), set from two conversions at D = +1, and agreed within 0.0068 mV at ss_cold.
 
 Step run solved no operating point at ss_cold.
    The DC point in the sampling phase failed, and ngspice's fallback to a transient operating point left the outputs at vdd, so the run read a step of 12 uV. The step run now starts from DC in the amplify phase with the servos of the gain bench, releases the differential servo at 0.5 ns, and allows 1000 Newton steps. Every block run fails if its log says that a transient operating point was started.
