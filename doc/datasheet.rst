@@ -54,7 +54,7 @@ Pins
      - clock and non-overlapping phases
    * - en
      - in
-     - enable, asynchronous
+     - enable, asynchronous; hold it low while vdd comes up
    * - ready
      - out
      - high while residues are valid
@@ -97,7 +97,11 @@ Power-down and wake-up
 
 While en is low the bias opens the ibias path and the phase buffers are held, with p1e high so that the top-plate switches tie the OTA inputs to vcmi, which the bias pulls low. The stage then draws 4.34 uA at ff_hot (fast, 1.26 V, 100 C) with the clock running, ibias source included.
 
-en is synchronised to clk in two cycles, and its synchronised copy powers the bias and the phase buffers. The sequencer then holds the common-mode sense in reset for three more cycles and the comparators off for two after that, enables the comparators, and raises ready one cycle later. A low pulse on en of any length restarts the whole count, because every flop of the sequencer is cleared by en itself. Take residues only while ready is high. The first one comes 875 ns after en rises, at every corner, and the output common mode is within 1 mV of its final value by then or one conversion later (975 ns at ss_cold, ss_hot and ff_hot_low).
+en is synchronised to clk in two cycles, and its synchronised copy powers the bias and the phase buffers. The sequencer then holds the common-mode sense in reset for two more cycles, enables the comparators one cycle after it releases the sense, and raises ready two cycles later, at the seventh clk edge after en. A low pulse on en of any length restarts the whole count, because every flop of the sequencer is cleared by en itself.
+
+Hold en low while vdd comes up. The sequencer's flops are cleared only while en is low, so with en high at power-up ready can rise before the count, while the residues are not yet valid. The macro has no power-on reset of its own.
+
+Take residues only while ready is high. The first one comes 875 ns after en rises, at every corner, and the output common mode is within 1 mV of its final value by then or one conversion later (975 ns at ss_cold, ss_hot and ff_hot_low).
 
 .. image:: startup_tt.png
 
@@ -322,7 +326,7 @@ The sequencer goes through the kit's OpenROAD flow on sg13g2_stdcell. It holds 4
 Real-number model
 -----------------
 
-``model/mdac_stage.sv`` models the stage in SystemVerilog with the macro's own ports, so you can drop it into a converter testbench in place of the transistors. Analog pins are ``real`` (volts), and the logic pins are ``logic``. It instantiates ``rtl/sequencer.sv``, which in turn uses the kit's clock gate, so compile it with the kit's cell models:
+``model/mdac_stage.sv`` models the stage in SystemVerilog with the macro's own ports, so you can drop it into a converter testbench in place of the transistors, provided that the testbench reads D after p2 has risen (below). Analog pins are ``real`` (volts), and the logic pins are ``logic``. It instantiates ``rtl/sequencer.sv``, which in turn uses the kit's clock gate, so compile it with the kit's cell models:
 
 .. code-block:: sh
 
@@ -332,7 +336,7 @@ Real-number model
 
 You need Icarus 13 or later. Icarus prints "sorry: ifnone" for the specify blocks of the cell models, which you can ignore. Drive en low through a falling edge at the start, because the RTL's flops clear on the edge of en.
 
-Each conversion follows the stage's equations. As p1e falls the model holds the input and decides D at THR_HI_MV and THR_LO_MV. As p2 rises the output slews at SLEW_V_PER_NS and then settles with the time constant of LOOP_BW_MHZ toward 2Vin - D*Vref, less the OTA's static error from GAIN_DB and GAIN_FULL_DB seen through BETA, plus the offset and the sampling and reference errors. The output holds from p2e's fall and returns to vcm while p1 is high. The model amplifies only once the sequencer has released the bias and the common mode, so its ready and residues follow the same wake-up as the macro.
+Each conversion follows the stage's equations. As p1e falls the model holds the input and decides D at THR_HI_MV and THR_LO_MV. The model drives d_hi and d_lo as p2 rises, later than the macro, so read D after p2 has risen. The macro's pins change about 0.9 ns after p1e falls, so between the fall of p1e and the rise of p2 the model still shows the previous decision, and a testbench that samples D on the rising edge of p2 races the model's blocking assignment. As p2 rises the output slews at SLEW_V_PER_NS and then settles with the time constant of LOOP_BW_MHZ toward 2Vin - D*Vref, less the OTA's static error from GAIN_DB and GAIN_FULL_DB seen through BETA, plus the offset and the sampling and reference errors. The output holds from p2e's fall and returns to vcm while p1 is high. The model amplifies only once the sequencer has released the bias and the common mode, so its ready and residues follow the same wake-up as the macro.
 
 Set its parameters from the model parameters measured at your corner. The values in the macro's sign-off run are:
 

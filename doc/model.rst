@@ -5,7 +5,7 @@ Real-number model
 
 Each conversion follows the stage's equations:
 
-1. As p1e falls, the model holds the input, vin_held = (1 + SAMPLE_GAIN_PPM * 1e-6) * Vin + SAMPLE_OFFSET_MV, and the comparators decide D at THR_HI_MV and THR_LO_MV.
+1. As p1e falls, the model holds the input, vin_held = (1 + (SAMPLE_GAIN_PPM + SAMPLE_CURVE_PPM * (Vin / 0.5 V)^2) * 1e-6) * Vin + SAMPLE_OFFSET_MV, and the comparators decide D at THR_HI_MV and THR_LO_MV. The model drives d_hi and d_lo as p2 rises, later than the macro, so read D after p2 has risen. The macro's pins change about 0.9 ns after p1e falls, so between the fall of p1e and the rise of p2 the model still shows the previous decision, and a testbench that samples D on the rising edge of p2 races the model's blocking assignment.
 2. As p2 rises, the target becomes the residue 2 * vin_held - D * Vref * (1 + REF_GAIN_PPM * 1e-6), less the OTA's static error seen through the feedback factor. The OTA needs the input OFFSET_MV + v * (1/A0 + b * v^2) to hold output v, with A0 from GAIN_DB and the gain over the full 0.5 V swing from GAIN_FULL_DB, and that input divided by BETA comes off the target.
 3. The output slews at SLEW_V_PER_NS from zero, then settles with the single time constant 1 / (2 pi LOOP_BW_MHZ), until p2e falls and the residue is held.
 

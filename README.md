@@ -24,7 +24,7 @@ Its main figure is a residue accurate to 0.6 mV at every corner of 1.14 to 1.26 
  clk, en ----------> sequencer ---> bias_en, cm_rst, cmp_en, ready
 ```
 
-The clocking block buffers the bench phases for the network and the comparators, and decodes qhi and qlo into the DAC selects and D. The sequencer's bias_en powers the bias and the clocking, cm_rst holds the common-mode sense in reset, and cmp_en enables the comparators.
+The clocking block buffers the bench phases for the network and the comparators, and decodes qhi and qlo into the DAC selects and D. The sequencer's bias_en powers the bias and the clocking, cm_rst holds the common-mode sense in reset, and cmp_en enables the comparators. bias_en rises at the second clk edge after en, cm_rst falls at the fourth, cmp_en rises at the fifth and ready at the seventh. Hold en low while vdd comes up: the sequencer's flops are cleared only while en is low and the macro has no power-on reset, so with en high at power-up ready can rise before the count, while the residues are not yet valid.
 
 | Block | Source | Contents |
 |---|---|---|
@@ -95,7 +95,7 @@ The faults check of the same run caught every planted fault:
 
 ### Model and converter
 
-`doc/model.rst` describes the model, its parameters and the two benches that use it. The `model` bench measured these parameters at each corner in the same run:
+`doc/model.rst` describes the model, its parameters and the two benches that use it. The model drives d_hi and d_lo as p2 rises, later than the macro, whose pins change about 0.9 ns after p1e falls, so a testbench reads D after p2 has risen. The `model` bench measured these parameters at each corner in the same run:
 
 | Parameter | tt | ss_cold | ss_hot | ff_hot | ff_hot_low |
 |---|---|---|---|---|---|
