@@ -3,7 +3,7 @@ firmdac datasheet
 
 firmdac is the first stage of a 10-bit, 10 MS/s pipelined ADC on IHP SG13G2. Each conversion samples the differential input on a bottom-plate flip-around network, decides D = -1, 0 or +1 with two comparators at +-Vref/4, and amplifies the residue 2Vin - D*Vref onto its outputs during the second half of the period. The next stage samples that residue on the falling edge of p2e. Between bursts you can pull en low, and the stage then draws less than 10 uA with the clock still running.
 
-Every figure on this page comes from the sign-off run of ``signoff/firmdac.toml`` and ``signoff/ota_core.toml`` made by ``.ci/run`` on a clean clone of commit 778a79d on 2026-12-25, unless it names another run. The stage ran with the OTA core extracted from its layout and the switches, comparators, clocking and sequencer as schematics with junction areas and estimated wire loads. Figures of the real-number model and of the converter built from it are marked as model figures.
+Every figure on this page comes from the sign-off run of ``signoff/firmdac.toml`` and ``signoff/ota_core.toml`` made by ``.ci/run`` on a clean clone of commit ad160c6 on 2026-12-26, unless it names another run. The stage ran with the OTA core extracted from its layout and the switches, comparators, clocking and sequencer as schematics with junction areas and estimated wire loads. Figures of the real-number model and of the converter built from it are marked as model figures.
 
 Operating conditions
 --------------------
@@ -95,17 +95,17 @@ The residue is judged where p2e has fallen to 99% of vdd. As soon as p2e leaves 
 Power-down and wake-up
 ----------------------
 
-While en is low the bias opens the ibias path and the phase buffers are held, with p1e high so that the top-plate switches tie the OTA inputs to vcmi, which the bias pulls low. The stage then draws 4.34 uA at ff_hot (fast, 1.26 V, 100 C) with the clock running, ibias source included.
+While en is low the bias opens the ibias path and the phase buffers are held, with p1e high so that the top-plate switches tie the OTA inputs to vcmi, which the bias pulls low. The stage then draws 4.18 uA at ff_hot (fast, 1.26 V, 100 C) with the clock running, ibias source included.
 
 en is synchronised to clk in two cycles, and its synchronised copy powers the bias and the phase buffers. The sequencer then holds the common-mode sense in reset for two more cycles, enables the comparators one cycle after it releases the sense, and raises ready two cycles later, at the seventh clk edge after en. A low pulse on en of any length restarts the whole count, because every flop of the sequencer is cleared by en itself.
 
 Hold en low while vdd comes up. The sequencer's flops are cleared only while en is low, so with en high at power-up ready can rise before the count, while the residues are not yet valid. The macro has no power-on reset of its own.
 
-Take residues only while ready is high. The first one comes 875 ns after en rises, at every corner, and the output common mode is within 1 mV of its final value by then or one conversion later (975 ns at ss_cold, ss_hot and ff_hot_low).
+Take residues only while ready is high. The start-up run raises en 40 ps before a clk edge, too late for the clock gate to pass that edge, so the count runs from the next one, which is the longest wait that en can meet. There the first counted edge came 100.2 ns after en and ready rose 700.4 ns after en at tt, and the first residue after ready, taken 795 ns after en, lay within 1 mV of its final value at every corner. The output common mode was within 1 mV of its final value by then, or one conversion later (895 ns) at tt and ss_hot after a wake at +0.5 V input: the comparators, held off until cmp_en, read D = -1 and drive the output past full scale, and the common mode recovers only after that. The OTA core's bias settles 630 to 645 ns after en, 229 to 244 ns after cm_rst is released, because the second stage's current follows the output common mode, which the CMFB leaves open while cm_rst holds its sense in reset.
 
 .. image:: startup_tt.png
 
-The start-up run above gives en runt pulses of 0.2, 1 and 50 ns and a wake that is dropped mid-count before en rises for good at 630 ns. ready stays below 2 mV through the runt pulses.
+The start-up run above gives en runt pulses of 0.2, 1 and 50 ns and a wake that is dropped mid-count. It then wakes the stage at 510 ns with +0.5 V at the input, powers it down at 1620 ns, and wakes it again at 1710 ns with -0.5 V. The dotted line marks the first residue after ready of the second wake. ready stays below 0.5 mV through the runt pulses and the dropped wake at every corner. The ibias trace is the current into the ibias pin over the bench's 20 uA.
 
 Characteristics
 ---------------
@@ -125,17 +125,17 @@ The table gives every figure at each corner of the sign-off: typical (tt, 1.20 V
    * - Residue error, common offset removed (mV)
      - 0.6
      - 0.096
-     - 0.140
-     - 0.179
+     - 0.139
+     - 0.181
      - 0.180
-     - 0.235
+     - 0.238
    * - Back-to-back difference of one level (uV)
      - 50
-     - 2.5
-     - 10.7
-     - 0.9
+     - 3.1
+     - 10.5
+     - 2.6
      - 0.6
-     - 2.4
+     - 2.7
    * - OTA DC gain over +-0.5 V output (dB)
      - 72
      - 80.19
@@ -215,25 +215,25 @@ The table gives every figure at each corner of the sign-off: typical (tt, 1.20 V
      - -124.5
    * - Enable to first valid residue (ns)
      - 1000
-     - 875
-     - 875
-     - 875
-     - 875
-     - 875
-   * - Enable to bias current within 1% (ns)
+     - 795
+     - 795
+     - 795
+     - 795
+     - 795
+   * - Enable to OTA core bias settled (ns)
      - 1000
-     - 281
-     - 281
-     - 281
-     - 281
-     - 281
+     - 635
+     - 638
+     - 645
+     - 630
+     - 638
    * - Enable to output common mode within 1 mV (ns)
      - 1000
-     - 875
-     - 975
-     - 975
-     - 875
-     - 975
+     - 895
+     - 795
+     - 895
+     - 795
+     - 795
    * - Power at 10 MS/s (mW)
      - 3.6
      - 1.31
@@ -246,7 +246,7 @@ The table gives every figure at each corner of the sign-off: typical (tt, 1.20 V
      -
      -
      -
-     - 4.34
+     - 4.18
      -
    * - OTA input offset sigma, 30 seeds (mV)
      - 2
@@ -257,27 +257,27 @@ The table gives every figure at each corner of the sign-off: typical (tt, 1.20 V
      -
    * - Output noise, estimate (uV rms)
      - 300 (stretch)
-     - 347
-     - 336
-     - 385
-     - 405
-     - 406
+     - 287.5
+     - 231.0
+     - 287.7
+     - **364.5**
+     - **357.7**
    * - Model against transistors, 16 levels (mV)
      - 0.3
-     - 0.0099
-     - 0.0605
-     - 0.0095
-     - 0.0108
-     - 0.0154
+     - 0.0125
+     - 0.0085
+     - 0.0120
+     - 0.0038
+     - 0.0084
    * - Converter SNDR at 1 MHz, model (dB)
      - 59 (stretch)
-     - 61.45
-     - 61.47
-     - 61.36
+     - 61.44
+     - 61.41
      - 61.37
-     - 61.34
+     - 61.38
+     - 61.35
 
-Noise is an estimate from .noise of the amplify phase at the real feedback factor plus the sampled kT/C, since ngspice has no periodic noise analysis, and it misses its stretch goal of 300 uV rms at every corner. The bias current is the ibias pin current averaged over one clock period, because clock feedthrough at each phase edge puts about 1% of ripple on it. Under fixed-seed mismatch at tt the residue error stayed between 0.029 and 0.076 mV over five seeds with every decision legal, and the threshold error was at most 11.8 mV over ten seeds.
+Bold figures miss their limit. Noise is an estimate, since ngspice has no periodic noise analysis: a .noise run of the amplify phase read on the charge that the next stage holds, plus the kT/C that the sampling phase leaves at the measured feedback factor. The next stage's own kT/C, 118 uV at tt, is left out. The noise meets its stretch goal of 300 uV rms at tt, ss_cold and ss_hot and misses it at ff_hot and ff_hot_low. The OTA core's bias counts as settled once the OTA core's supply current, averaged over one clock period because clock feedthrough at each phase edge puts about 1% of ripple on it, is within 1% of its final value and its bias nets vbcm and vcmi are within 1 mV. Under fixed-seed mismatch at tt the residue error stayed between 0.087 and 0.290 mV over five seeds with every decision legal, and the threshold error was at most 11.8 mV over ten seeds.
 
 Residue
 ~~~~~~~
@@ -319,7 +319,7 @@ The OTA core (ota, cmfb and bias) is drawn in Magic with a common-centroid input
 
 .. image:: ota_core_layout.png
 
-The sequencer goes through the kit's OpenROAD flow on sg13g2_stdcell. It holds 45 cells, routed with no violation on a die of 99.9 um a side. With a 5% derate the worst setup slack is 14.783 ns (slow corner) and the worst hold slack 0.104 ns (fast corner), for a clk of 50 MHz, five times the stage's clock.
+The sequencer goes through the kit's OpenROAD flow on sg13g2_stdcell. It holds 26 cells besides fill, routed with no violation on a die of 97 um a side. With a 5% derate the worst setup slack is 14.763 ns (slow corner) and the worst hold slack 0.259 ns (fast corner), for a clk of 50 MHz, five times the stage's clock.
 
 .. image:: sequencer_layout.png
 
@@ -380,11 +380,17 @@ Set its parameters from the model parameters measured at your corner. The values
      - 0.1179
      - 0.1144
    * - SAMPLE_GAIN_PPM
-     - 103.9
-     - 189.4
-     - -30.1
-     - -105.4
-     - -140.1
+     - 110.3
+     - 235.5
+     - -28.5
+     - -111.5
+     - -148.4
+   * - SAMPLE_CURVE_PPM
+     - -25.9
+     - -184.2
+     - -6.4
+     - 24.6
+     - 33.4
    * - SAMPLE_OFFSET_MV
      - 0.0030
      - 0.0015
@@ -392,11 +398,11 @@ Set its parameters from the model parameters measured at your corner. The values
      - 0.0050
      - 0.0043
    * - REF_GAIN_PPM
-     - -76.2
-     - 13.5
-     - -113.6
-     - -105.3
-     - -134.6
+     - -81.0
+     - -82.0
+     - -100.3
+     - -88.7
+     - -109.3
    * - THR_HI_MV
      - 124.71
      - 124.71
@@ -410,4 +416,4 @@ Set its parameters from the model parameters measured at your corner. The values
      - -124.71
      - -124.71
 
-OFFSET_MV is zero in these runs, because they have no mismatch. For an offset, add the OTA input offset of your mismatch sample (0.98 mV sigma at tt). The model's residues lie within 0.061 mV of the transistors' at every corner. A 10-bit converter of the model stage with an ideal 9-bit back end and digital correction reaches 61.34 to 61.47 dB SNDR on a 1 MHz sine at 10 MS/s, against 61.45 dB for an ideal 10-bit quantiser, which is a model figure. The Real-number model document gives the block run behind each parameter.
+OFFSET_MV is zero in these runs, because they have no mismatch. For an offset, add the OTA input offset of your mismatch sample (0.98 mV sigma at tt). The model's residues lie within 0.0125 mV of the transistors' at every corner, at most 11% of the transistors' own error from 2Vin - D*Vref. A 10-bit converter of the model stage with an ideal 9-bit back end and digital correction reaches 61.35 to 61.44 dB SNDR on a 1 MHz sine at 10 MS/s, against 61.45 dB for an ideal 10-bit quantiser, which is a model figure. The Real-number model document gives the block run behind each parameter.

@@ -46,7 +46,7 @@ Summing nodes below vcmi.
    In the amplify phase the summing nodes settled a few millivolts below vcmi, which took margin from the tail. Mr2 in the vcmi stack was narrowed to set vcmi about 6 mV high.
 
 Output noise above the stretch goal.
-   The noise estimate stays above 300 uV rms at every corner. Raising Cc from 1.3 to 1.54 pF was the first attempt and is in the design. Two more were tried on the schematic at tt and ss_hot on 2026-12-25, in a copy that was not kept. Cc of 2.22 pF took the estimate from 358.6 to 338.6 uV at tt and from 399.4 to 378.0 uV at ss_hot, but the loop bandwidth fell to 31.1 MHz at ss_hot, below the 37 MHz that settling needs. Twice the bias current on top of that gave 337.7 and 373.4 uV, while the gain at ss_hot fell to 68.1 dB and one device left saturation by 34 mV. The amplify-phase part (about 295 uV at tt) follows neither Cc nor the input pair's current, so its main source lies elsewhere and has not been found.
+   The noise estimate of the bench of that time, which integrated the output pins and counted the next stage's own kT/C, stood above 300 uV rms at every corner. Raising Cc from 1.3 to 1.54 pF was the first attempt and is in the design. Two more were tried on the schematic at tt and ss_hot on 2026-12-25, in a copy that was not kept. Cc of 2.22 pF took the estimate from 358.6 to 338.6 uV at tt and from 399.4 to 378.0 uV at ss_hot, but the loop bandwidth fell to 31.1 MHz at ss_hot, below the 37 MHz that settling needs. Twice the bias current on top of that gave 337.7 and 373.4 uV, while the gain at ss_hot fell to 68.1 dB and one device left saturation by 34 mV. The amplify-phase part (about 295 uV at tt) follows neither Cc nor the input pair's current, so its main source lay elsewhere. The present ``noise`` bench reads the charge that the next stage holds and leaves the next stage's own kT/C out. In the sign-off run of commit ad160c6 it gave 287.5, 231.0 and 287.7 uV at tt, ss_cold and ss_hot and 364.5 and 357.7 uV at ff_hot and ff_hot_low, and its device shares put the first-stage PMOS loads M7a and M7b first, at 42 to 45%, ahead of the input pair at 23 to 25%.
 
 Sampling and residue
 --------------------

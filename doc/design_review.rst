@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of firmdac was reviewed before design work started. The reviewers had only the specification and the plan, worked concrete cases through it at the worst corner, and reported faults that they could show. The plan was then fixed. A second reading of the plan later added three cases (C1 to C3), a review of the first landed stage found eight more (D1 to D8), and the changes made to the plan for them were reviewed in turn (E1 onwards). Each finding is listed below with its failing case, its severity, the fix and the test or run that covers it.
+The plan of firmdac was reviewed before design work started. The reviewers had only the specification and the plan, worked concrete cases through it at the worst corner, and reported faults that they could show. The plan was then fixed. A second reading of the plan later added three cases (C1 to C3), a review of the first landed stage found eight more (D1 to D8), and the changes made to the plan for them were reviewed in turn (E1 onwards). A reading of the user documents against the design found one more (U1). Each finding is listed below with its failing case, its severity, the fix and the test or run that covers it.
 
 Findings of the first review
 ----------------------------
@@ -198,3 +198,21 @@ The changes that the findings above brought to the plan were reviewed in the sam
      - minor
      - None. The findings that rested on the plan's design points (E1, E3 and E4) were checked against the drawn design's runs above.
      - none
+
+Findings on the user documents
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The datasheet gave the count before the thermometer rewrite, implied that the model's D pins change when the macro's do, and let en be high at power-up, where ready rose before the count.
+     - moderate
+     - Documents corrected.
+     - none; documents only

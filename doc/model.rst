@@ -9,7 +9,7 @@ Each conversion follows the stage's equations:
 2. As p2 rises, the target becomes the residue 2 * vin_held - D * Vref * (1 + REF_GAIN_PPM * 1e-6), less the OTA's static error seen through the feedback factor. The OTA needs the input OFFSET_MV + v * (1/A0 + b * v^2) to hold output v, with A0 from GAIN_DB and the gain over the full 0.5 V swing from GAIN_FULL_DB, and that input divided by BETA comes off the target.
 3. The output slews at SLEW_V_PER_NS from zero, then settles with the single time constant 1 / (2 pi LOOP_BW_MHZ), until p2e falls and the residue is held.
 
-The output is shorted to vcm while p1 is high and whenever bias_en falls, and the model amplifies only once bias and common mode have settled after the sequencer's bias_en and cm_rst. BIAS_SETTLE_NS (100 ns after bias_en rises) and CM_SETTLE_NS (300 ns after cm_rst falls) are not measured at each corner. They stand for the ``startup`` bench of the sign-off run named below, in which the bias current came within 1% about 100 ns after bias_en rose at every corner, and the first residue amplified with the comparators enabled, 249 ns after cm_rst fell, already lay within 1 mV of the final one. With 300 ns the model's first good residue is the first one after ready, which matches the rule that residues are taken only while ready is high. The differential residue settles before the output common mode does, so CM_SETTLE_NS is shorter than the common-mode start-up time.
+The output is shorted to vcm while p1 is high and whenever bias_en falls, and the model amplifies only once bias and common mode have settled after the sequencer's bias_en and cm_rst. BIAS_SETTLE_NS (100 ns after bias_en rises) and CM_SETTLE_NS (300 ns after cm_rst falls) are not measured at each corner. They stand for the ``startup`` bench of the sign-off run named below. There the current into the ibias pin came within 1% about 100 ns after bias_en rose at every corner, while the OTA core's supply current and bias nets settled 229 to 244 ns after cm_rst fell, and the first residue amplified with the comparators enabled, 195 ns after cm_rst fell, already lay within 1 mV of the final one. With 300 ns the model's first good residue is the first one after ready, which matches the rule that residues are taken only while ready is high. The differential residue settles before the output common mode does, so CM_SETTLE_NS is shorter than the common-mode start-up time.
 
 Parameters
 ----------
@@ -34,12 +34,12 @@ Every parameter is measured at the corner by a block run through the sign-off's 
    * - SLEW_V_PER_NS
      - fastest change of the output over 0.5 ns between 10% and 90% of a 0.5 V step, the slower of the two steps
      - ``benches/model_step.sp``
-   * - SAMPLE_GAIN_PPM, SAMPLE_OFFSET_MV
-     - held input against the bench input
-     - ``benches/model_step.sp``, conversions of +0.25 V and -0.25 V with D held at 0
+   * - SAMPLE_GAIN_PPM, SAMPLE_CURVE_PPM, SAMPLE_OFFSET_MV
+     - held input against the bench input: the gain error at zero input, its growth to full scale with the square of the input, and the offset
+     - ``benches/model_step.sp``, conversions of +0.25 V and -0.25 V with D held at 0 and of +0.46875 V and +0.15625 V with D held at +1, solved together
    * - REF_GAIN_PPM
      - reference at the sampling capacitors against the bench's
-     - ``benches/model_step.sp``, a conversion of +0.375 V with D held at +1
+     - ``benches/model_step.sp``, the conversion of +0.46875 V with D held at +1
    * - THR_HI_MV, THR_LO_MV
      - comparator thresholds, differential
      - ``benches/model_thresholds.sp``, both comparators bisected to 0.6 mV
@@ -49,9 +49,9 @@ The sampling and reference errors are needed because the top-plate switch leaves
 Model against transistors
 -------------------------
 
-The ``model`` bench (``python3 -m extract.model``, in ``signoff/parts/model.toml``) measures the parameters, runs the transistor stage through ``benches/model_stage.sp`` at the 16 levels (k + 0.5)/16 - 0.5 V for k = 0 to 15, one conversion each after ready, and runs the model with the same phase timing in Icarus (``benches/model_stage_tb.sv``). Both residues are read at the instant where the stage's p2e has fallen through 99% of vdd, as ``extract.residue`` reads it. ``agreement_mv`` is the largest difference of the raw residues, with no offset removed, and the bench prints every parameter and the CPU seconds of each run. It shares no result with another bench. The row ``model_agreement`` holds it to 0.3 mV at every corner.
+The ``model`` bench (``python3 -m extract.model``, in ``signoff/parts/model.toml``) measures the parameters, runs the transistor stage through ``benches/model_stage.sp`` at the 16 levels (k + 0.5)/16 - 0.5 V for k = 0 to 15, one conversion each after ready, and runs the model with the same phase timing in Icarus (``benches/model_stage_tb.sv``). Both residues are read at the instant where the stage's p2e has fallen through 99% of vdd, as ``extract.residue`` reads it. ``agreement_mv`` is the largest difference of the raw residues, with no offset removed, and the bench prints every parameter and the CPU seconds of each run. It shares no result with another bench. The row ``model_agreement`` holds it to 0.3 mV at every corner. The bench also prints ``stage_error_mv``, the stage's largest distance from 2Vin - D*Vref, and ``agreement_ratio``, agreement_mv over that distance, taken as at least 30 uV. The project's row ``model_added`` holds the ratio to 0.2 at every corner, so the model has to account for at least four fifths of the stage's own error and not only come within 0.3 mV of it.
 
-The figures below come from the sign-off run that ``.ci/run`` made on a clean clone of commit 778a79d on 2026-12-25, with the OTA core extracted from its layout and the switches, comparators, clocking and sequencer as schematics. The CPU seconds are those that the bench printed for its own runs.
+The figures below come from the sign-off run that ``.ci/run`` made on a clean clone of commit ad160c6 on 2026-12-26, with the OTA core extracted from its layout and the switches, comparators, clocking and sequencer as schematics. The CPU seconds are those that the bench printed for its own runs.
 
 .. list-table::
    :header-rows: 1
@@ -63,11 +63,17 @@ The figures below come from the sign-off run that ``.ci/run`` made on a clean cl
      - ff_hot
      - ff_hot_low
    * - agreement_mv (at most 0.3)
-     - 0.0099
-     - 0.0605
-     - 0.0095
-     - 0.0108
-     - 0.0154
+     - 0.0125
+     - 0.0085
+     - 0.0120
+     - 0.0038
+     - 0.0084
+   * - agreement_ratio (at most 0.2)
+     - 0.105
+     - 0.055
+     - 0.089
+     - 0.024
+     - 0.041
    * - GAIN_DB
      - 81.41
      - 81.29
@@ -99,11 +105,17 @@ The figures below come from the sign-off run that ``.ci/run`` made on a clean cl
      - 0.1179
      - 0.1144
    * - SAMPLE_GAIN_PPM
-     - 103.9
-     - 189.4
-     - -30.1
-     - -105.4
-     - -140.1
+     - 110.3
+     - 235.5
+     - -28.5
+     - -111.5
+     - -148.4
+   * - SAMPLE_CURVE_PPM
+     - -25.9
+     - -184.2
+     - -6.4
+     - 24.6
+     - 33.4
    * - SAMPLE_OFFSET_MV
      - 0.0030
      - 0.0015
@@ -111,11 +123,11 @@ The figures below come from the sign-off run that ``.ci/run`` made on a clean cl
      - 0.0050
      - 0.0043
    * - REF_GAIN_PPM
-     - -76.2
-     - 13.5
-     - -113.6
-     - -105.3
-     - -134.6
+     - -81.0
+     - -82.0
+     - -100.3
+     - -88.7
+     - -109.3
    * - THR_HI_MV
      - 124.71
      - 124.71
@@ -129,27 +141,27 @@ The figures below come from the sign-off run that ``.ci/run`` made on a clean cl
      - -124.71
      - -124.71
    * - CPU seconds, block runs
-     - 125
-     - 132
-     - 121
-     - 118
-     - 118
+     - 181
+     - 193
+     - 174
+     - 212
+     - 207
    * - CPU seconds, stage
-     - 457
-     - 467
-     - 434
-     - 435
-     - 425
+     - 538
+     - 523
+     - 524
+     - 485
+     - 483
    * - CPU seconds, whole bench
-     - 582
-     - 599
-     - 555
-     - 552
-     - 542
+     - 718
+     - 717
+     - 698
+     - 697
+     - 690
 
-OFFSET_MV reads below 1 nV at every corner, because the drawn core has no mismatch in these runs. The model runs in Icarus in under 0.1 CPU-second. Of the block runs, ``model_step`` took 65 to 72 CPU-seconds, ``model_thresholds`` 28 to 31, ``model_gain`` 20 to 23 and ``model_loop`` 3 to 7.
+OFFSET_MV reads below 1 nV at every corner, because the drawn core has no mismatch in these runs. The model runs in Icarus in under 0.1 CPU-second. Of the block runs, ``model_step`` took 110 to 138 CPU-seconds, ``model_thresholds`` 32 to 38, ``model_gain`` 25 to 34 and ``model_loop`` 5 to 9.
 
-At ss_cold the difference follows the input as a cubic within each decision, from -61 to +57 uV, because the held input is no longer linear in the input there and the model draws its sampling error as a straight line through +-0.25 V. At the other corners the largest difference lies between 9.5 and 15.4 uV.
+The largest difference over the 16 levels lies between 3.8 uV (ff_hot) and 12.5 uV (tt), and it is 8.5 uV at ss_cold, where the held input bends most with the input (SAMPLE_CURVE_PPM of -184).
 
 Converter
 ---------
@@ -168,26 +180,28 @@ The same sign-off run, with the block runs on the extracted core, gave these mod
      - ff_hot
      - ff_hot_low
    * - sndr_db (stretch, at least 59)
-     - 61.45
-     - 61.47
-     - 61.36
+     - 61.44
+     - 61.41
      - 61.37
-     - 61.34
+     - 61.38
+     - 61.35
    * - CPU seconds, block runs and model
-     - 133
-     - 136
-     - 125
-     - 124
-     - 117
+     - 221
+     - 221
+     - 209
+     - 207
+     - 198
 
-``extract.spectrum`` gives 61.45 dB for an ideal 10-bit quantiser of the same record, so the model stage costs at most 0.11 dB. The model itself takes about 4 CPU-seconds for the 4096 conversions.
+``extract.spectrum`` gives 61.45 dB for an ideal 10-bit quantiser of the same record, so the model stage costs at most 0.10 dB. The model itself takes 4 to 6 CPU-seconds for the 4096 conversions.
 
 Tolerance
 ---------
 
-``signoff sim sweeps/reltol.toml model --corner tt`` runs the bench at reltol = 1e-5, ten times tighter than the sign-off runs. It gave agreement_mv = 0.0099, the same as at 1e-4. No stage residue moved by more than 5.5 uV and no difference by more than 5.3 uV. The block runs and the stage took 957 CPU-seconds there. The run has not been repeated at the other corners.
+``signoff sim sweeps/reltol.toml model --corner tt`` runs the bench at reltol = 1e-5, ten times tighter than the sign-off runs. Run on 2026-12-25 with the model code of that day, it gave agreement_mv = 0.0099, the same as that code's sign-off run at 1e-4. No stage residue moved by more than 5.5 uV and no difference by more than 5.3 uV. The block runs and the stage took 957 CPU-seconds there. The run has not been repeated with the present model or at the other corners.
 
-Planted fault
--------------
+Planted faults
+--------------
+
+``tests/faults/sample_gain_sign.patch`` flips the sign of SAMPLE_GAIN_PPM in the model's held input. At tt that moves the model's residue by about 0.2 mV at full scale, inside the 0.3 mV of ``model_agreement``. The fault's command, ``python3 -m extract.model --replay tests/cases/model/tt_record.txt``, runs the patched model in Icarus on the parameters and stage residues that a model run at tt recorded, with no ngspice run, and fails where ``agreement_ratio`` exceeds 0.2. The faults check of the sign-off run read 1.81, with agreement_mv at 0.215 mV.
 
 ``tests/faults/miller_pieces_doubled.patch`` draws each Miller capacitor from four pieces where it takes two, and sizes the schematic to match. The loop bandwidth that the model takes from its block runs halves. The fault is listed in ``signoff/parts/model.toml`` against the ``loop_bandwidth`` row, because the ``loop`` bench takes seconds at each corner. The faults check of the same sign-off run read 22.2 to 28.7 MHz over the five corners on the extracted core, against at least 37 MHz.
